@@ -44,8 +44,11 @@ Phase timing
 
 The controller runs from a 160 MHz clock, so one 100 ns modulator cycle is 16 ticks
 of 6.25 ns, numbered 0 to 15. A signal listed below is high during the ticks given
-and low otherwise. Each signal reaches the switches as a true and a complement
+and low otherwise. Each phase signal reaches the switches as a true and a complement
 (``name`` and ``name_b``) from galmo_drivers, on vdig, with the edges of the kit cells.
+The strobe and the unit enables are true only, because a latch clock and a plate
+inverter need no complement. The controller's port for the join phase is ``joined``,
+because ``join`` is a SystemVerilog keyword.
 
 =======  ========  ==============================================================
 Signal   Ticks     Action
@@ -60,17 +63,18 @@ step     8 to 15   background and refill units stepped; DAC and trim units stepp
                    where enabled
 strobe   0         quantizer and common-mode latches fire, and reset from tick 1
 preset   0 to 15   integrating nodes tied to vcm, in every cycle while idle and in
-                   cycle 0 of a conversion
+                   cycle 0 of a conversion; in cycle P + 1 it rises at tick 3, after
+                   the last decision is read
 =======  ========  ==============================================================
 
-Stage 2 has its own ``sense2``, which stays low in cycle 1. All other phase signals
-are common to both stages.
+Stage 2 has its own ``sense2``, which stays low in cycle 1 and runs like ``sense``
+otherwise, idle included. All other phase signals are common to both stages.
 
 DAC and trim units are stepped by their own enables (``dac1p[2:0]``, ``dac1n[2:0]``,
 ``trim1``, and the same for stage 2), which the controller raises for ticks 8 to 15 of
 a cycle. A stepped unit has its lower plate moved from vrefp to vrefn (N side) for
 that time. Units of the + half step for 3 - t and units of the - half for t in stage 1.
 Stage 2 is the other way round, because the follower path does not invert. In cycle 1
-and while idle, stage 1 steps two units on each half.
+and while idle, both stages step two units on each half.
 
 Latch outputs are read by the controller at the start of tick 3.
