@@ -36,7 +36,7 @@ vgp     gate of every P transfer device
 vcasp   gate of every P cascode
 vdp     P spill level, equal to the P bucket level at the end of sense
 vnb     gate of a diode-connected nfet_01v8, W = 2 um, L = 2 um, carrying 2 uA;
-        an nfet_01v8 of W = 3 um, L = 2 um on it sinks 3 uA (follower tails)
+        an nfet_01v8 of W = 4.5 um, L = 2 um on it sinks 4.5 uA (follower tails)
 ======  ==========================================================================
 
 Phase timing
