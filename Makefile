@@ -23,8 +23,8 @@ $(COSIM): benches/galmo_cosim.sv $(RTL)
 
 # one conversion on transistors at the typical corner
 typ: rtl
-	signoff sim $(CONFIG) convert_typ --corner tt --at vin=$(VIN) --at mode=$(mode_bit) | tee build/typ.log
-	@tclsh scripts/typ_report.tcl build/signoff/galmo.sim.convert_typ/spec/convert_typ/tt/run.log
+	signoff sim $(CONFIG) convert_typ --corner tt --at vin=$(VIN) --at mode=$(mode_bit) --out build/typ
+	@tclsh scripts/typ_report.tcl build/typ/spec/convert_typ
 
 unit: rtl
 	tclsh tests/all.tcl

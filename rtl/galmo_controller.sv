@@ -167,8 +167,10 @@ module galmo_controller (
       track  <= tick_next <= 4'd6;
       spill  <= tick_next >= 4'd4 && tick_next <= 4'd6;
       joined <= tick_next >= 4'd8 && tick_next <= 4'd14;
-      sense  <= tick_next >= 4'd12 && tick_next <= 4'd14;
-      sense2 <= tick_next >= 4'd12 && tick_next <= 4'd14 && !(running_next && cycle_next == 8'd1);
+      // No sense in cycle 0, so that the preset switches settle the nodes for a whole cycle
+      // before they open. Stage 2 skips cycle 1 as well, where its input and feedback are zero.
+      sense  <= tick_next >= 4'd12 && tick_next <= 4'd14 && !(running_next && cycle_next == 8'd0);
+      sense2 <= tick_next >= 4'd12 && tick_next <= 4'd14 && !(running_next && cycle_next <= 8'd1);
       step   <= stepping;
       strobe <= tick_next == 4'd0;
       preset <= !running_next || cycle_next == 8'd0;

@@ -97,14 +97,16 @@ proc galmo::read_log {path names} {
         dict set found $name {}
     }
     foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> name value]} {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> name rest]} {
             continue
         }
         if {$name ni $names} {
             continue
         }
-        if {![string is double -strict $value]} {
-            error "unreadable value '$value' for $name in '$path'"
+        # ngspice's measure lines may add the time of the value (at=, from=, to=)
+        if {![regexp {^(\S+)((\s+(at|from|to)=\s*\S+)*)$} $rest -> value]
+                || ![string is double -strict $value]} {
+            error "unreadable value '$rest' for $name in '$path'"
         }
         dict lappend found $name $value
     }
@@ -131,7 +133,11 @@ proc galmo::convert_figures {path} {
 # Figures of the transfer: the log holds as many codes as inputs, in order
 proc galmo::transfer_figures {path} {
     set found [read_log $path {code vin mode}]
-    set cycles [cycles [expr {int([only $found mode])}]]
+    set modes [lsort -unique [dict get $found mode]]
+    if {[llength $modes] != 1} {
+        error "expected one mode for every conversion, found '[dict get $found mode]'"
+    }
+    set cycles [cycles [expr {int([lindex $modes 0])}]]
     set codes [dict get $found code]
     set inputs [dict get $found vin]
     if {[llength $codes] != [llength $inputs]} {

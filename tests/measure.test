@@ -114,6 +114,19 @@ test transfer-center {seven codes, 0.8 mV high at 0 V} -body {
         [near [dict get $figures worst_error_pct_fs] 0.1 1e-3]
 } -result {1 1}
 
+test transfer-mixed-modes {a fine conversion among fast ones fails} -body {
+    galmo::transfer_figures [file join $cases transfer_mixed_modes.log]
+} -returnCodes error -match glob -result {expected one mode*}
+
+test read-measure-suffix {a measure line with its time reads as its value} -body {
+    set found [galmo::read_log [file join $cases transfer_center_bump.log] {node1_cm_min}]
+    lindex [dict get $found node1_cm_min] 0
+} -result 8.265473e-01
+
+test read-garbled-suffix {a measure line with a garbled suffix fails} -body {
+    galmo::read_log [file join $cases measure_suffix_garbled.log] {node1_cm_min}
+} -returnCodes error -match glob -result {unreadable value*}
+
 test transfer-missing {a missing code fails} -body {
     galmo::transfer_figures [file join $cases transfer_missing_code.log]
 } -returnCodes error -match glob -result {7 inputs but 6 codes*}

@@ -11,5 +11,7 @@ held better (transient gain 0.971 against 0.979), because the kick is common, bu
 follower was cut off and the result depends on the level.
 
 This is not fixed in the follower. The rise carries about 160 fC per plate into a
-400 fF load, and 3 uA needs about 53 ns to remove it. Stage 2 has to keep the f_g
-step away from tracking plates, or the follower tail must be sized for that charge.
+400 fF load, and 3 uA needs about 53 ns to remove it. Stage 2 now holds its v_f clamp
+through track (the channel drives int2's clamp with track), so the f_g step lands on the
+clamp and never reaches the plates. The follower only charges C1 from the joined level to
+its new output, which a 4.5 uA tail settles within track.

@@ -91,6 +91,16 @@ module decimator_tb;
     end
   end
 
+  // No sense in the preset cycle, and none in stage 2 in cycle 1
+  always @(negedge clk) begin
+    if (dut.running && dut.cycle == 8'd0)
+      check(sense == 1'b0 && sense2 == 1'b0, "sense in cycle 0");
+    if (dut.running && dut.cycle == 8'd1)
+      check(sense2 == 1'b0, "sense2 in cycle 1");
+    if (dut.running && dut.cycle == 8'd2 && dut.tick == 4'd13)
+      check(sense == 1'b1 && sense2 == 1'b1, "sense in cycle 2");
+  end
+
   // Unit enables in ticks 8 to 15 of every counted cycle
   always @(negedge clk) begin
     if (busy && step && cycle_seen >= 1 && cycle_seen <= cycles) begin

@@ -1,0 +1,92 @@
+* galmo second integrator
+.subckt galmo_int2_half vin vm node dac2 dac1 dac0 trim pre pre_b clamp clamp_b track track_b
++ spill spill_b sense sense_b step step_b preset preset_b vrefp vrefn vcm vg vcas vd vgp vcasp vdp
++ vdda vssa
+
+* input plate
+* The follower output sits near 0.45 V, where the lvt nfet carries the switch.
+* In the channel the v_f clamp of this stage is held through track, because the follower
+* cannot sink the f_g spill step that would otherwise reach the plate.
+XTN vm track vin vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTP vm track_b vin vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* C1 = C2 = 771 fF, so Cs2 times the follower gain (0.979) is 375 fF, with 0.6 % added
+* for the i1 to i2 path loss seen in the channel (convert_typ at tt)
+XC1 vm vf sky130_fd_pr__cap_mim_m3_1 w=19.48 l=19.48
+XC2 fg vf sky130_fd_pr__cap_mim_m3_1 w=19.48 l=19.48
+
+* v_f clamp
+* Kept small because its junctions are the v_f parasitic that reduces Cs2
+XKN vf clamp vcm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKP vf clamp_b vcm vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* fill, transfer and spill
+XPRE fg pre vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MT is wide so that the end of sense is well into weak inversion, and long so that its
+* drain barely moves the end level of f_g
+XMT x vg fg vssa sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XSP x spill vd vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSE x sense y vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Small gate area, so that MC adds little nonlinear capacitance to the node
+XMC node vcas y vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Between senses MC keeps charging Y in weak inversion. The MIM slows that creep so
+* that Y stays about 0.1 V below the lowest node level and MC stays saturated.
+XCY vssa y sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+
+* DAC units, 50 fF each (25 fC, the doubled feedback on 214 fF)
+XU0 pu0 fg sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XU0P pu0 dac0 vrefp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU0N pu0 dac0 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU1 pu1 fg sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XU1P pu1 dac1 vrefp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU1N pu1 dac1 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2 pu2 fg sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XU2P pu2 dac2 vrefp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2N pu2 dac2 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* background unit, 350 fF (175 fC), above the 42 fC largest negative input half step
+XUB pub fg sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
+XUBP pub step vrefp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUBN pub step vrefn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* trim unit, 40 fF (20 fC)
+XUT put fg sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+XUTP put trim vrefp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUTN put trim vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* P refill
+XPPRE fgp pre_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTP xp vgp fgp vdda sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPSP xp spill_b vdp vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPSE xp sense_b yp vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCP node vcasp yp vdda sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The refill MIM is stepped up, so its plate driver takes step_b
+* scaled from stage 1 by the common drain, 212 against 275 fC
+XCR pur fgp sky130_fd_pr__cap_mim_m3_1 w=16.86 l=16.86
+XURP pur step_b vrefp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XURN pur step_b vrefn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A fixed 300 fF keeps the refill swing near 0.35 V
+XCF vssa fgp sky130_fd_pr__cap_mim_m3_1 w=12.08 l=12.08
+
+* integrating node
+* Long channels keep the off-state leakage to vcm out of the loss row at 85 C
+XRN node preset vcm vssa sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRP node preset_b vcm vdda sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Drawn below 214 fF by the node's junctions and four latch inputs, so that the total is
+* 214 fF
+XCI vssa node sky130_fd_pr__cap_mim_m3_1 w=8.48 l=8.48
+.ends galmo_int2_half
+
+.subckt galmo_int2 vinp vinn node2p node2n dacp2 dacp1 dacp0 dacn2 dacn1 dacn0 trim pre pre_b
++ clamp clamp_b track track_b spill spill_b join join_b sense sense_b step step_b preset preset_b
++ vrefp vrefn vcm vg vcas vd vgp vcasp vdp vdda vssa
+XP vinp vmp node2p dacp2 dacp1 dacp0 trim pre pre_b clamp clamp_b track track_b spill spill_b
++ sense sense_b step step_b preset preset_b vrefp vrefn vcm vg vcas vd vgp vcasp vdp vdda vssa
++ galmo_int2_half
+XN vinn vmn node2n dacn2 dacn1 dacn0 trim pre pre_b clamp clamp_b track track_b spill spill_b
++ sense sense_b step step_b preset preset_b vrefp vrefn vcm vg vcas vd vgp vcasp vdp vdda vssa
++ galmo_int2_half
+
+* plate join
+XJN vmp join vmn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XJP vmp join_b vmn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends galmo_int2
