@@ -1,7 +1,7 @@
 # Post step of the channel benches: reads run.log and prints figures
 source [file join [file dirname [info script]] measure.tcl]
 
-proc main {argv} {
+proc post_figures {argv} {
     if {[llength $argv] != 1 || [lindex $argv 0] ni {convert transfer}} {
         error "usage: channel_post.tcl convert|transfer"
     }
@@ -15,7 +15,9 @@ proc main {argv} {
     }
 }
 
-if {[catch {main $argv} message]} {
-    puts stderr "channel_post: $message"
-    exit 1
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {post_figures $argv} message]} {
+        puts stderr "channel_post: $message"
+        exit 1
+    }
 }

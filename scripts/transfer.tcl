@@ -57,7 +57,7 @@ proc finished {index channel} {
     incr running -1
 }
 
-proc main {} {
+proc run_transfer {} {
     global inputs root running failures logs
     set folder [required SIGNOFF_DIR]
     set failures {}
@@ -104,7 +104,9 @@ proc main {} {
     }
 }
 
-if {[catch main message]} {
-    puts stderr "transfer: $message"
-    exit 1
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch run_transfer message]} {
+        puts stderr "transfer: $message"
+        exit 1
+    }
 }

@@ -1,7 +1,7 @@
 # Code and error of the one conversion that make typ ran
 source [file join [file dirname [info script]] measure.tcl]
 
-proc main {folder} {
+proc report_typ {folder} {
     set logs [glob -nocomplain -directory $folder -types f */run.log]
     if {[llength $logs] != 1} {
         error "expected one conversion log under '$folder', found [llength $logs]"
@@ -18,10 +18,13 @@ proc main {folder} {
     puts [format "error      %+.4f %% FS" [galmo::error_pct_fs $code $cycles $vin]]
 }
 
-if {[llength $argv] != 1 || [catch {main [lindex $argv 0]} message]} {
-    if {![info exists message]} {
-        set message "usage: typ_report.tcl FOLDER"
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: typ_report.tcl FOLDER"
+        exit 1
     }
-    puts stderr "typ_report: $message"
-    exit 1
+    if {[catch {report_typ [lindex $argv 0]} message]} {
+        puts stderr "typ_report: $message"
+        exit 1
+    }
 }

@@ -1,0 +1,2 @@
+Galmo one conversion, deck only
+.end
