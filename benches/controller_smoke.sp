@@ -1,7 +1,10 @@
 controller smoke test, one fast conversion through d_cosim and galmo_drivers
 
-* Supply
+* Supplies
+* vdda feeds nothing here, but the corners set it
 vdig vdig 0 {vdig}
+vdda vdda 0 {vdd}
+rdda vdda 0 1meg
 
 * Clock, reset, start and mode
 vclk clk 0 pulse(0 {vdig} 3.125n 0.1n 0.1n 3.025n 6.25n)

@@ -10,3 +10,6 @@ and clkinv_4 output stages, which still switch a 150 fF phase line in well under
 The decks now set `.option klu`, the drivers use clkinv_4, and the transfer bench runs its seven
 conversions as seven single-thread ngspice runs side by side. A fast conversion takes about
 3.5 minutes at tt.
+
+With clkinv_4 outputs the true and complement lines still cross within 0.074 ns of each other
+at ss_cold (controller_smoke, skew_max_ns), and pre, spill and sense never overlap.
