@@ -4,6 +4,7 @@ galmo int1 transfer gain, DAC ratio and packet sweep
 
 * supplies, references, bias current
 vdda vdda 0 {vdd}
+vdig vdig 0 {vdig}
 vrefp vrefp 0 1.15
 vrefn vrefn 0 0.65
 vcm vcm 0 0.9
@@ -15,43 +16,49 @@ vsn sn 0 pwl(0 0.9 2n {0.9-vid/2})
 rsp sp vinp 2k
 rsn sn vinn 2k
 
-* phases, ticks of 6.25 ns
-vpre pre 0 pulse(0 {vdig} 0 1n 1n {3*tk-2n} {tc})
-vpreb pre_b 0 pulse({vdig} 0 0 1n 1n {3*tk-2n} {tc})
-vclamp clamp 0 pulse(0 {vdig} 0 1n 1n {2*tk-2n} {tc})
-vclampb clamp_b 0 pulse({vdig} 0 0 1n 1n {2*tk-2n} {tc})
-vtrack track 0 pulse(0 {vdig} 0 1n 1n {7*tk-2n} {tc})
-vtrackb track_b 0 pulse({vdig} 0 0 1n 1n {7*tk-2n} {tc})
-vspill spill 0 pulse(0 {vdig} {4*tk} 1n 1n {3*tk-2n} {tc})
-vspillb spill_b 0 pulse({vdig} 0 {4*tk} 1n 1n {3*tk-2n} {tc})
-vjoin join 0 pulse(0 {vdig} {8*tk} 1n 1n {7*tk-2n} {tc})
-vjoinb join_b 0 pulse({vdig} 0 {8*tk} 1n 1n {7*tk-2n} {tc})
-vsense sense 0 pulse(0 {vdig} {12*tk} 1n 1n {3*tk-2n} {tc})
-vsenseb sense_b 0 pulse({vdig} 0 {12*tk} 1n 1n {3*tk-2n} {tc})
-vstep step 0 pulse(0 {vdig*nstep} {8*tk} 1n 1n {8*tk-2n} {tc})
-vstepb step_b 0 pulse({vdig} {vdig*(1-nstep)} {8*tk} 1n 1n {8*tk-2n} {tc})
-vpreset preset 0 pwl(0 {vdig} {npre*tc-1n} {vdig} {npre*tc} 0)
-vpresetb preset_b 0 pwl(0 0 {npre*tc-1n} 0 {npre*tc} {vdig})
+* controller outputs, ticks of 6.25 ns
+vpre c_pre 0 pulse(0 {vdig} 0 0.2n 0.2n {3*tk-0.2n} {tc})
+vclamp c_clamp 0 pulse(0 {vdig} 0 0.2n 0.2n {2*tk-0.2n} {tc})
+vtrack c_track 0 pulse(0 {vdig} 0 0.2n 0.2n {7*tk-0.2n} {tc})
+vspill c_spill 0 pulse(0 {vdig} {4*tk} 0.2n 0.2n {3*tk-0.2n} {tc})
+vjoin c_join 0 pulse(0 {vdig} {8*tk} 0.2n 0.2n {7*tk-0.2n} {tc})
+vsense c_sense 0 pulse(0 {vdig} {12*tk} 0.2n 0.2n {3*tk-0.2n} {tc})
+vstep c_step 0 pulse(0 {vdig*nstep} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
+vstrobe c_strobe 0 pulse(0 {vdig} 0 0.2n 0.2n {tk-0.2n} {tc})
+vpreset c_preset 0 pwl(0 {vdig} {npre*tc} {vdig} {npre*tc+0.2n} 0)
 
 * unit enables, ticks 8 to 15
-vdp2 dacp2 0 pulse(0 {vdig*np2} {8*tk} 1n 1n {8*tk-2n} {tc})
-vdp1 dacp1 0 pulse(0 {vdig*np1} {8*tk} 1n 1n {8*tk-2n} {tc})
-vdp0 dacp0 0 pulse(0 {vdig*np0} {8*tk} 1n 1n {8*tk-2n} {tc})
-vdn2 dacn2 0 pulse(0 {vdig*nn2} {8*tk} 1n 1n {8*tk-2n} {tc})
-vdn1 dacn1 0 pulse(0 {vdig*nn1} {8*tk} 1n 1n {8*tk-2n} {tc})
-vdn0 dacn0 0 pulse(0 {vdig*nn0} {8*tk} 1n 1n {8*tk-2n} {tc})
-vtrim trim 0 pulse(0 {vdig*ntrim} {8*tk} 1n 1n {8*tk-2n} {tc})
+vdp2 c_dacp2 0 pulse(0 {vdig*np2} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
+vdp1 c_dacp1 0 pulse(0 {vdig*np1} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
+vdp0 c_dacp0 0 pulse(0 {vdig*np0} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
+vdn2 c_dacn2 0 pulse(0 {vdig*nn2} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
+vdn1 c_dacn1 0 pulse(0 {vdig*nn1} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
+vdn0 c_dacn0 0 pulse(0 {vdig*nn0} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
+vtrim c_trim 0 pulse(0 {vdig*ntrim} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
+
+* switch drivers, stage 2 enables tied low
+xdrivers c_pre c_clamp c_track c_spill c_join c_sense c_sense c_step c_strobe c_preset
++ c_dacp0 c_dacp1 c_dacp2 c_dacn0 c_dacn1 c_dacn2 c_trim 0 0 0 0 0 0 0
++ pre pre_b clamp clamp_b track track_b spill spill_b join join_b
++ sense sense_b sense2 sense2_b step step_b strobe preset preset_b
++ dacp0 dacp1 dacp2 dacn0 dacn1 dacn2 trim
++ dac2p0 dac2p1 dac2p2 dac2n0 dac2n1 dac2n2 trim2 vdig 0 galmo_drivers
 
 xbias ibias vg vcas vd vgp vcasp vdp vnb vdda 0 galmo_bias
 xdut vinp vinn node1p node1n dacp2 dacp1 dacp0 dacn2 dacn1 dacn0 trim pre pre_b
 + clamp clamp_b track track_b spill spill_b join join_b sense sense_b step step_b preset preset_b
 + vrefp vrefn vcm vg vcas vd vgp vcasp vdp vdda 0 galmo_int1
 
-* follower gate and wiring, 20 fF each node
-xlp 0 node1p sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xln 0 node1n sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* node1 loads as in the channel
+* Stage 2 runs with its node preset held on, so node2 stays at vcm.
+xfollower node1p node1n read1p read1n vnb vdda 0 galmo_follower
+xint2 read1p read1n node2p node2n dac2p2 dac2p1 dac2p0 dac2n2 dac2n1 dac2n0 trim2
++ pre pre_b track track_b track track_b spill spill_b join join_b sense2 sense2_b
++ step step_b vdig 0 vrefp vrefn vcm vg vcas vd vgp vcasp vdp vdda 0 galmo_int2
+xcm1 node1p vcm vcm node1n strobe cm1 cm1_b vdda 0 galmo_latch
 
-.option method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17
+.option klu
+.option method=gear reltol=1e-4
 .save v(node1p) v(node1n) v(xdut.xp.fg) v(xdut.xn.fg) v(xdut.xp.fgp) v(xdut.xn.fgp)
 
 .control
@@ -60,7 +67,7 @@ set num_threads=1
 * A and B: input 1/6 V apart, two units on each half
 alterparam vid = 0.0833333
 reset
-tran 0.05n 600n 0 0.1n
+tran 0.5n 600n 0 0.5n
 meas tran p3 find v(node1p) at=397n
 meas tran n3 find v(node1n) at=397n
 meas tran p5 find v(node1p) at=597n
@@ -95,7 +102,7 @@ set fgphin = "$&fgphin_v"
 
 alterparam vid = -0.0833333
 reset
-tran 0.05n 600n 0 0.1n
+tran 0.5n 600n 0 0.5n
 meas tran p3 find v(node1p) at=397n
 meas tran n3 find v(node1n) at=397n
 meas tran p5 find v(node1p) at=597n
@@ -131,7 +138,7 @@ set fgphin2 = "$&fgphin2_v"
 * C: as B with one more unit on the + half
 alterparam np2 = 1
 reset
-tran 0.05n 600n 0 0.1n
+tran 0.5n 600n 0 0.5n
 meas tran p3 find v(node1p) at=397n
 meas tran n3 find v(node1n) at=397n
 meas tran p5 find v(node1p) at=597n
@@ -145,7 +152,7 @@ set cmc = "$&cmc_v"
 alterparam np2 = 0
 alterparam ntrim = 1
 reset
-tran 0.05n 600n 0 0.1n
+tran 0.5n 600n 0 0.5n
 meas tran p3 find v(node1p) at=397n
 meas tran n3 find v(node1n) at=397n
 meas tran p5 find v(node1p) at=597n
@@ -163,7 +170,7 @@ alterparam np0 = 0
 alterparam np1 = 0
 alterparam np2 = 0
 reset
-tran 0.05n 400n 0 0.1n
+tran 0.5n 400n 0 0.5n
 meas tran sw0 find v(node1p) at=297n
 meas tran sw1 find v(node1p) at=397n
 let sw_v = (sw0 - sw1)*1.5e-12
@@ -173,7 +180,7 @@ alterparam np0 = 0
 alterparam np1 = 0
 alterparam np2 = 0
 reset
-tran 0.05n 400n 0 0.1n
+tran 0.5n 400n 0 0.5n
 meas tran sw0 find v(node1p) at=297n
 meas tran sw1 find v(node1p) at=397n
 let sw_v = (sw0 - sw1)*1.5e-12
@@ -183,7 +190,7 @@ alterparam np0 = 1
 alterparam np1 = 0
 alterparam np2 = 0
 reset
-tran 0.05n 400n 0 0.1n
+tran 0.5n 400n 0 0.5n
 meas tran sw0 find v(node1p) at=297n
 meas tran sw1 find v(node1p) at=397n
 let sw_v = (sw0 - sw1)*1.5e-12
@@ -193,7 +200,7 @@ alterparam np0 = 1
 alterparam np1 = 1
 alterparam np2 = 0
 reset
-tran 0.05n 400n 0 0.1n
+tran 0.5n 400n 0 0.5n
 meas tran sw0 find v(node1p) at=297n
 meas tran sw1 find v(node1p) at=397n
 let sw_v = (sw0 - sw1)*1.5e-12
@@ -203,7 +210,7 @@ alterparam np0 = 1
 alterparam np1 = 1
 alterparam np2 = 1
 reset
-tran 0.05n 400n 0 0.1n
+tran 0.5n 400n 0 0.5n
 meas tran sw0 find v(node1p) at=297n
 meas tran sw1 find v(node1p) at=397n
 let sw_v = (sw0 - sw1)*1.5e-12
@@ -213,7 +220,7 @@ alterparam np0 = 1
 alterparam np1 = 1
 alterparam np2 = 1
 reset
-tran 0.05n 400n 0 0.1n
+tran 0.5n 400n 0 0.5n
 meas tran sw0 find v(node1p) at=297n
 meas tran sw1 find v(node1p) at=397n
 let sw_v = (sw0 - sw1)*1.5e-12
@@ -223,7 +230,7 @@ alterparam np0 = 1
 alterparam np1 = 1
 alterparam np2 = 1
 reset
-tran 0.05n 400n 0 0.1n
+tran 0.5n 400n 0 0.5n
 meas tran sw0 find v(node1p) at=297n
 meas tran sw1 find v(node1p) at=397n
 let sw_v = (sw0 - sw1)*1.5e-12

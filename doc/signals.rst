@@ -67,8 +67,11 @@ preset   0 to 15   integrating nodes tied to vcm, in every cycle while idle and 
                    the last decision is read
 =======  ========  ==============================================================
 
-Stage 2 has its own ``sense2``, which stays low in cycle 1 and runs like ``sense``
-otherwise, idle included. All other phase signals are common to both stages.
+Neither stage senses in cycle 0, so that the preset switches have a whole cycle to
+settle the nodes before they open. Stage 2 has its own ``sense2``, which also stays low
+in cycle 1 and runs like ``sense`` otherwise, idle included. Stage 2's v_f clamp is
+driven by ``track`` instead of ``clamp``, so that the f_g spill step lands on the clamp
+and never reaches the follower. All other phase signals are common to both stages.
 
 DAC and trim units are stepped by their own enables (``dac1p[2:0]``, ``dac1n[2:0]``,
 ``trim1``, and the same for stage 2), which the controller raises for ticks 8 to 15 of
