@@ -18,6 +18,7 @@ rip sip node2p 1e12
 rin sin node2n 1e12
 xcp node2p 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn node2n 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.include circuits/galmo_quant.spice
 xdut node2p node2n vrefp vrefn clk t2 t1 t0 vdda 0 galmo_quant
 
 * common-mode latch of stage 2, the fourth gate on each node2 side

@@ -25,9 +25,9 @@ is not in the project yet and the item stands in ``signoff/pending``.
      - serious
      - A fixed-gate cascode between the bucket and the node, and a spill level vd
        equal to the bucket's level at the end of sense. The P refill has the same.
-     - ``loss1`` with clocks running, at 85 C on every corner (row
-       int1_loss_85c). On the schematic now; the extracted run waits for the drawn
-       core.
+     - ``loss1`` with clocks running, the kit-cell drivers and the real node-1 loads,
+       at 85 C on every corner (row int1_loss_85c). It runs on the schematic now. The
+       extracted run waits for the drawn core.
    * - R2
      - The common-mode loop could not hold
      - f_g saw 930 fF in spill with v_f clamped but 630 fF in sense, so every packet
@@ -35,9 +35,9 @@ is not in the project yet and the item stands in ``signoff/pending``.
      - serious
      - The v_f clamp opens at the end of fill, the refill exceeds the worst drain by
        about 5 %, and a trim unit larger than the excess is fired by a latch.
-     - The channel decks ``transfer``, ``convert_typ`` and ``convert_fine`` print
-       node CM extremes and trim duty at each corner. The mismatch-seed run of the
-       same is pending.
+     - The channel decks ``transfer``, ``convert_typ`` and ``convert_fine`` print node
+       CM extremes, sampled after every sense, and the trim duty at each corner. The
+       128-cycle run over mismatch seeds is pending.
    * - R3
      - Stage-2 common mode followed node 1's common mode
      - Each mV of node-1 CM error moved node 2 by 1.6 mV per cycle.
@@ -52,7 +52,10 @@ is not in the project yet and the item stands in ``signoff/pending``.
      - serious
      - A background unit keeps every half packet above about 130 fC, and f_g has the
        same capacitance in spill and sense.
-     - ``integrator1`` prints delivered minus nominal charge over a packet sweep.
+     - ``integrator1`` prints delivered minus nominal charge over a packet sweep. The
+       sweep is taken with the background and refill off, so the node falls by up to
+       0.2 V and its larger points are confounded. A sweep above the background is
+       pending.
    * - R5
      - No channel-gain budget
      - The v_f parasitic enters the channel gain one for one, against a
@@ -60,23 +63,27 @@ is not in the project yet and the item stands in ``signoff/pending``.
      - serious
      - Channel gain error budget of 0.35 % at tt, with the DAC unit sized against the
        input branch.
-     - ``integrator1`` prints the ratio of one DAC unit to a 1/6 V input step;
-       ``convert_typ`` on the schematic. The extracted run waits for the drawn core.
+     - ``integrator1`` prints the ratio of one DAC unit to a 1/6 V input step, and
+       ``convert_typ`` runs on the schematic with wire loads. The extracted run waits
+       for the drawn core.
    * - R6
      - Input network floating in sense
      - With v_m floating alone, the transfer device restored f_g while taking 55 % of
        the packet, so the gain was 45 % low.
      - serious
      - The v_m plates stay joined, and the DAC units stay stepped, until fill.
-     - ``integrator1`` gain at every corner (row int1_gain_error).
+     - ``integrator1`` gain at every corner (row int1_gain_error). The channel decks
+       print the largest difference of stage 2's joined plates at the end of sense
+       (join2_residual_mv).
    * - R7
      - Cycle 1 with no DAC charge
      - With fb = 0 and no units, the common packet halved and node 2 rose by 197 mV
        in one cycle.
      - moderate
      - Cycle 1 steps two stage-1 units on each half, and stage 2 skips its transfer.
-     - The controller's cycle-1 enables in its Icarus bench (pending); node CM from
-       cycle 1 in the channel decks.
+     - The decimator's Icarus test (tests/decimator) checks the enables of cycle 1 and
+       that neither stage senses in cycle 0. The channel decks sample node CM from
+       cycle 1. The controller's self-checking bench (row controller_checks) is pending.
    * - R8
      - Stage-2 sizes inconsistent
      - C_u2 = 50 fF on 190 fF gave 132 mV thresholds and a node-2 swing beyond its
