@@ -39,9 +39,11 @@ the switches driven by kit cells. No layout exists yet, so nothing here is extra
 | First-stage offset sigma, 30 samples (int1_offset_sigma) | at most 1.5 mV | 4.11 mV | | | offset1 |
 | Node loss per cycle at 85 C (int1_loss_85c) | at most 0.05 % | 0.046 % | 1.58 % | 0.068 % | loss1 |
 
-The channel works at tt and ff_hot. At ss_cold (1.62 V, -20 C) the first stage's input and join
-switches do not settle, node 1 leaves its window and the conversions fail. The first-stage offset
-is about three times its row. The model, SNDR, DNL, controller bench and flow rows are not built yet.
+The channel's conversions meet their rows at tt and ff_hot, although at ff_hot both trims
+run nearly flat out and the first stage misses its gain and loss rows. At ss_cold (1.62 V,
+-20 C) the first stage's input and join switches do not settle, node 1 leaves its window and the
+conversions fail. The first-stage offset is about three times its row. The model, SNDR, DNL,
+controller bench and flow rows are not built yet.
 Every open item, with its reason, is in `signoff/pending`.
 
 A few more figures of the same runs, at tt unless named:
@@ -55,9 +57,9 @@ A few more figures of the same runs, at tt unless named:
 | stage-2 joined plates at the end of sense, largest difference | 0.006 mV | convert_typ |
 | DAC unit against a 1/6 V input step | 0.9974 | integrator1 |
 
-The ideal modulator in the decimator's Icarus test (real arithmetic, no circuit) is off by
--0.053 % FS at +0.40 V in fast mode, so about -0.14 % FS of the transistor figure is the
-circuit's own gain error.
+The ideal modulator in the decimator's Icarus test (tests/decimator/run.tcl, real arithmetic,
+no circuit) is off by -0.053 % FS at +0.40 V in fast mode, so about -0.14 % FS of the transistor
+figure is the circuit's own gain error.
 
 ## Use
 
