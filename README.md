@@ -71,7 +71,8 @@ make test                       # unit tests, then the whole sign-off
 ```
 
 `make typ` takes MODE (fast or fine) and VIN (differential input in volts, within +/-0.40).
-A fast conversion takes about 2.5 minutes and a fine one about 10. `make corners` runs the block
+A fast conversion takes 2.5 to 8.5 minutes of one thread, depending on the machine, and a fine
+one about four times as long (doc/notes/ci-time-outs.rst). `make corners` runs the block
 and channel benches at tt, ss_cold and ff_hot, and `make mc` runs the offset bench over 30
 fixed-seed mismatch samples. The blocks' own characterisation decks run one at a time, for
 example `signoff sim signoff/galmo.toml latch --corner tt` (also quant, follower and
