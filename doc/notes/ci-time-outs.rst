@@ -19,5 +19,6 @@ are not, so the channel decks keep the default tolerances. bypass = 1 saved abou
 was not taken either.
 
 Fix: signoff/galmo.toml gives the channel and first-stage benches time-outs of 60 to 120
-minutes, so that a slower machine still prints their figures. The CI time on the slower
-machine is still above 30 minutes.
+minutes, so that a slower machine still prints their figures. On the slower machine
+.ci/run then took 72 minutes, ended SIGNOFF OPEN with exit 0 and printed every figure; that
+is still above 30 minutes, and stays open in signoff/pending as ci_time.
