@@ -11,12 +11,12 @@ ff_hot started last, 38 minutes into the run, and they alone took 31 minutes. si
 the runs in the order of the rows in galmo.limits.toml; reordering the benches in
 signoff/galmo.toml did not change that order (integrator1 and offset1 still started first).
 
-Looser solver tolerances were tried on the fast conversion of +0.40 V at tt
-(build/dev/speed, schematic). chgtol = 1e-13 cut the timepoints by 28 % but moved the
-error from -0.1893 to -0.2089 % FS, and chgtol = 1e-12 to -0.2158 % FS, while chgtol = 1e-15
-gave -0.1893 % FS as the default 1e-14 does. The default is converged and the looser ones
-are not, so the channel decks keep the default tolerances. bypass = 1 saved about 10 % and
-was not taken either.
+Looser solver options were tried on the convert_typ deck at tt (build/dev/speed,
+schematic). In 1.3 us runs, chgtol = 1e-13 cut the timepoints by 28 % and bypass = 1 the
+run time by about 10 %. In whole fast conversions of +0.40 V, chgtol = 1e-13 moved the error
+from -0.1893 to -0.2089 % FS and chgtol = 1e-12 to -0.2158 % FS, while chgtol = 1e-15 gave
+-0.1893 % FS as the default 1e-14 does. The default is converged and the looser ones are
+not, so the channel decks keep the default tolerances; bypass was not taken either.
 
 Fix: signoff/galmo.toml gives the channel and first-stage benches time-outs of 60 to 120
 minutes, so that a slower machine still prints their figures. On the slower machine
