@@ -11,7 +11,7 @@ mode_bit = $(if $(filter fast,$(MODE)),0,$(if $(filter fine,$(MODE)),1,$(error M
 RTL := rtl/galmo_controller.sv
 COSIM := build/rtl/galmo_cosim.vvp
 
-.PHONY: all rtl typ test unit corners mc signoff clean
+.PHONY: all rtl typ test unit corners mc crossed signoff clean
 
 all: rtl
 
@@ -37,8 +37,32 @@ corners: rtl
 	    signoff sim $(CONFIG) $$bench --corner $(CORNERS) || exit 1; \
 	done
 
+# offset over 30 seeds, then the common-mode hold of a fast conversion over 10 seeds a corner
 mc: rtl
-	signoff sim $(CONFIG) offset1 --corner tt --samples 30
+	signoff sim $(CONFIG) offset1 --corner tt --samples 30 --out build/mc/offset1
+	signoff sim sweeps/mc.toml convert_typ --corner $(CORNERS) --samples 10 --out build/mc/cm_hold
+
+# each block's shortest bench at the crossings of process, supply, temperature and passives
+CROSSED := ss_cold_1v98,ff_hot_1v62,ss_rc_low,ff_rc_high,sf_cold,fs_cold,sf_hot,fs_hot,tt_cold,tt_hot
+CROSSED_BENCHES := integrator1 integrator2 follower latch quant controller_smoke
+
+crossed: rtl
+	signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --out build/crossed
+
+# drawn first integrator: the layout script, then DRC, LVS and C extraction
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+INT1_GDS := build/core/galmo_int1.gds
+
+.PHONY: core
+core: $(INT1_GDS)
+	signoff run signoff/int1.toml --only drc,lvs,pex -j 1
+
+# Magic exits 0 after a script error, so the rule checks for the GDS itself.
+$(INT1_GDS): layout/galmo_int1.tcl circuits/galmo_int1.spice
+	mkdir -p $(dir $@)
+	rm -f $@
+	$(MAGIC) layout/galmo_int1.tcl < /dev/null > $(dir $@)magic.log 2>&1
+	@test -f $@ || (grep -i -B2 error $(dir $@)magic.log; exit 1)
 
 clean:
 	rm -rf build

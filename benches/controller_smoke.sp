@@ -54,24 +54,25 @@ xdrivers
 
 * Loads
 * A phase line carries 8 to 16 switch gates of a few fF each and about 100 fF of wire.
+* Track and join also reach the bootstrap drive of stage 1, and preset four long gates.
 cpre pre 0 150f
 cpre_b pre_b 0 150f
 cclamp clamp 0 150f
 cclamp_b clamp_b 0 150f
-ctrack track 0 150f
-ctrack_b track_b 0 150f
+ctrack track 0 220f
+ctrack_b track_b 0 220f
 cspill spill 0 150f
 cspill_b spill_b 0 150f
-cjoin join 0 150f
-cjoin_b join_b 0 150f
+cjoin join 0 220f
+cjoin_b join_b 0 220f
 csense sense 0 150f
 csense_b sense_b 0 150f
 csense2 sense2 0 150f
 csense2_b sense2_b 0 150f
 cstep step 0 150f
 cstep_b step_b 0 150f
-cpreset preset 0 150f
-cpreset_b preset_b 0 150f
+cpreset preset 0 220f
+cpreset_b preset_b 0 220f
 cstrobe strobe 0 150f
 * A unit enable reaches one unit's switches
 cdac1p0 dac1p0 0 30f

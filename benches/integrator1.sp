@@ -1,4 +1,4 @@
-galmo int1 transfer gain, DAC ratio and packet sweep
+galmo int1 transfer gain, DAC ratio, refill ends and packet sweep
 .param vid=0.0833333 np2=0 np1=1 np0=1 nn2=0 nn1=1 nn0=1 ntrim=0 nstep=1
 .param tk=6.25n tc=100n npre=3
 
@@ -20,212 +20,181 @@ vdn1 c_dacn1 0 pulse(0 {vdig*nn1} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
 vdn0 c_dacn0 0 pulse(0 {vdig*nn0} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
 vtrim c_trim 0 pulse(0 {vdig*ntrim} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
 
+* thermal voltage, a measurement constant for the saturation margins
+bthermal ut 0 v={8.617e-5*(temper+273.15)}
+
 .include benches/int1_harness.inc
 
-.save v(node1p) v(node1n) v(xdut.xp.fg) v(xdut.xn.fg) v(xdut.xp.fgp) v(xdut.xn.fgp)
+.save v(node1p) v(node1n) v(vinp) v(vinn) v(xdut.vmp) v(xdut.vmn) v(vcasp) v(ut)
+.save v(xdut.xp.fg) v(xdut.xn.fg) v(xdut.xp.fgp) v(xdut.xn.fgp)
+.save v(xdut.xp.xp) v(xdut.xn.xp) v(xdut.xp.yp) v(xdut.xn.yp)
 
+* Cycle 4 is read: spill ends at 443.75 ns, step at 450 ns, sense ends at 493.75 ns.
+* The trim is one drawn unit of 99.69 fF and the refill MIM seven.
 .control
 set num_threads=1
+let unit_f = 99.69e-15
+let trim_f = unit_f
+let refill_f = 7*unit_f
+let cint = 1.5e-12
+let vcm = 0.9
 
-* A and B: input 1/6 V apart, two units on each half
-alterparam vid = 0.0833333
-reset
-tran 0.5n 600n 0 0.5n
-meas tran p3 find v(node1p) at=397n
-meas tran n3 find v(node1n) at=397n
-meas tran p5 find v(node1p) at=597n
-meas tran n5 find v(node1n) at=597n
-let cm = (v(node1p)+v(node1n))/2
-meas tran fg4 min v(xdut.xp.fg) from=450n to=475n
-meas tran fgn4 min v(xdut.xn.fg) from=450n to=475n
-meas tran fg5 min v(xdut.xp.fg) from=550n to=575n
-meas tran fgn5 min v(xdut.xn.fg) from=550n to=575n
-let fg = vector(4)
-let fg[0] = fg4
-let fg[1] = fgn4
-let fg[2] = fg5
-let fg[3] = fgn5
-let fgp = v(xdut.xp.fgp)
-let fgpn = v(xdut.xn.fgp)
-let sa_v = ((p5 - n5 - p3 + n3)/2)
-set sa = "$&sa_v"
-let cma_v = ((p5 + n5 - p3 - n3)/4)
-set cma = "$&cma_v"
-let cmlo_v = vecmin(cm)
-set cmlo = "$&cmlo_v"
-let cmhi_v = vecmax(cm)
-set cmhi = "$&cmhi_v"
-let fglo_v = vecmin(fg)
-set fglo = "$&fglo_v"
-set fglon = "$&fglo_v"
-let fgphi_v = vecmax(fgp)
-set fgphi = "$&fgphi_v"
-let fgphin_v = vecmax(fgpn)
-set fgphin = "$&fgphin_v"
+* runs A to D: input 1/6 V apart, two units a half; C adds a unit on the + half, D the trim
+set run_vid = ( 0.0833333 -0.0833333 -0.0833333 -0.0833333 )
+set run_np2 = ( 0 0 1 0 )
+set run_trim = ( 0 0 0 1 )
+let step_diff = vector(4)
+let step_cm = vector(4)
+let fg_collect = vector(4)
+let cm_lo = vector(2)
+let cm_hi = vector(2)
+let fg_lo = vector(2)
+let fgp_hi = vector(2)
+let plate_err = vector(2)
+let ends = vector(36)
+let vcasp_v = vector(1)
+let ut_v = vector(1)
+let sweep = vector(7)
+foreach i 1 2 3 4
+  alterparam vid = $run_vid[$i]
+  alterparam np2 = $run_np2[$i]
+  alterparam ntrim = $run_trim[$i]
+  reset
+  tran 0.5n 600n 0 0.5n
+  meas tran p3 find v(node1p) at=397n
+  meas tran n3 find v(node1n) at=397n
+  meas tran p5 find v(node1p) at=597n
+  meas tran n5 find v(node1n) at=597n
+  meas tran fgc find v(xdut.xp.fg) at=474n
+  let k = $i - 1
+  let const.step_diff[k] = (p5 - n5 - p3 + n3)/2
+  let const.step_cm[k] = (p5 + n5 - p3 - n3)/4
+  let const.fg_collect[k] = fgc
+  if $i le 2
+    let cm = (v(node1p) + v(node1n))/2
+    let const.cm_lo[k] = vecmin(cm)
+    let const.cm_hi[k] = vecmax(cm)
+    meas tran fga min v(xdut.xp.fg) from=450n to=475n
+    meas tran fgb min v(xdut.xn.fg) from=450n to=475n
+    meas tran fgc min v(xdut.xp.fg) from=550n to=575n
+    meas tran fgd min v(xdut.xn.fg) from=550n to=575n
+    let const.fg_lo[k] = min(min(fga, fgb), min(fgc, fgd))
+    let const.fgp_hi[k] = max(vecmax(v(xdut.xp.fgp)), vecmax(v(xdut.xn.fgp)))
+    meas tran vmp find v(xdut.vmp) at=443.5n
+    meas tran vmn find v(xdut.vmn) at=443.5n
+    meas tran vip find v(vinp) at=443.5n
+    meas tran vin find v(vinn) at=443.5n
+    let const.plate_err[k] = abs((vmp - vmn) - (vip - vin))
 
-alterparam vid = -0.0833333
-reset
-tran 0.5n 600n 0 0.5n
-meas tran p3 find v(node1p) at=397n
-meas tran n3 find v(node1n) at=397n
-meas tran p5 find v(node1p) at=597n
-meas tran n5 find v(node1n) at=597n
-let cm = (v(node1p)+v(node1n))/2
-meas tran fg4 min v(xdut.xp.fg) from=450n to=475n
-meas tran fgn4 min v(xdut.xn.fg) from=450n to=475n
-meas tran fg5 min v(xdut.xp.fg) from=550n to=575n
-meas tran fgn5 min v(xdut.xn.fg) from=550n to=575n
-let fg = vector(4)
-let fg[0] = fg4
-let fg[1] = fgn4
-let fg[2] = fg5
-let fg[3] = fgn5
-let fgp = v(xdut.xp.fgp)
-let fgpn = v(xdut.xn.fgp)
-let sb_v = ((p5 - n5 - p3 + n3)/2)
-set sb = "$&sb_v"
-let cmb_v = ((p5 + n5 - p3 - n3)/4)
-set cmb = "$&cmb_v"
-let cmlo2_v = vecmin(cm)
-set cmlo2 = "$&cmlo2_v"
-let cmhi2_v = vecmax(cm)
-set cmhi2 = "$&cmhi2_v"
-let fglo2_v = vecmin(fg)
-set fglo2 = "$&fglo2_v"
-set fglon2 = "$&fglo2_v"
-let fgphi2_v = vecmax(fgp)
-set fgphi2 = "$&fgphi2_v"
-let fgphin2_v = vecmax(fgpn)
-set fgphin2 = "$&fgphin2_v"
+*   ends of spill and sense, both halves: f_g, fgp, the P bucket and cascode source
+    let base = 18*k
+    set fg_node = ( xdut.xp.fg xdut.xn.fg )
+    set fgp_node = ( xdut.xp.fgp xdut.xn.fgp )
+    set bucket_node = ( xdut.xp.xp xdut.xn.xp )
+    set source_node = ( xdut.xp.yp xdut.xn.yp )
+    foreach h 1 2
+      meas tran n_spill find v($fg_node[$h]) at=443.5n
+      meas tran n_sense find v($fg_node[$h]) at=493.5n
+      meas tran n_early find v($fg_node[$h]) at=491.5n
+      meas tran p_spill find v($fgp_node[$h]) at=443.5n
+      meas tran p_sense find v($fgp_node[$h]) at=493.5n
+      meas tran p_early find v($fgp_node[$h]) at=491.5n
+      meas tran p_step find v($fgp_node[$h]) at=474n
+      meas tran x_spill find v($bucket_node[$h]) at=443.5n
+      meas tran x_sense find v($bucket_node[$h]) at=493.5n
+      meas tran y_sense find v($source_node[$h]) at=493.5n
+      let const.ends[base] = n_spill
+      let const.ends[base + 1] = n_sense
+      let const.ends[base + 2] = (n_sense - n_early)/2n
+      let const.ends[base + 3] = p_spill
+      let const.ends[base + 4] = p_sense
+      let const.ends[base + 5] = (p_early - p_sense)/2n
+      let const.ends[base + 6] = refill_f*0.5/(p_step - p_spill)
+      let const.ends[base + 7] = min(p_spill - x_spill, p_sense - x_sense)
+      let const.ends[base + 8] = y_sense
+      let base = base + 9
+    end
+    meas tran vcasp_end find v(vcasp) at=493.5n
+    meas tran ut_end find v(ut) at=493.5n
+    let vcasp_v = vcasp_end
+    let ut_v = ut_end
+  end
+end
 
-* C: as B with one more unit on the + half
-alterparam np2 = 1
-reset
-tran 0.5n 600n 0 0.5n
-meas tran p3 find v(node1p) at=397n
-meas tran n3 find v(node1n) at=397n
-meas tran p5 find v(node1p) at=597n
-meas tran n5 find v(node1n) at=597n
-let sc_v = ((p5 - n5 - p3 + n3)/2)
-set sc = "$&sc_v"
-let cmc_v = ((p5 + n5 - p3 - n3)/4)
-set cmc = "$&cmc_v"
-
-* D: as B with the trim unit stepped on both halves
+* packet sweep of the + half above the background, refill on
+alterparam vid = 0
 alterparam np2 = 0
-alterparam ntrim = 1
-reset
-tran 0.5n 600n 0 0.5n
-meas tran p3 find v(node1p) at=397n
-meas tran n3 find v(node1n) at=397n
-meas tran p5 find v(node1p) at=597n
-meas tran n5 find v(node1n) at=597n
-let cmd_v = ((p5 + n5 - p3 - n3)/4)
-set cmd = "$&cmd_v"
-
-* packet sweep of the + half with step held low, so neither background nor refill acts
 alterparam ntrim = 0
-alterparam nstep = 0
 alterparam nn1 = 0
 alterparam nn0 = 0
-alterparam vid = 0
-alterparam np0 = 0
-alterparam np1 = 0
-alterparam np2 = 0
-reset
-tran 0.5n 400n 0 0.5n
-meas tran sw0 find v(node1p) at=297n
-meas tran sw1 find v(node1p) at=397n
-let sw_v = (sw0 - sw1)*1.5e-12
-set sw0 = "$&sw_v"
-alterparam vid = 0.1
-alterparam np0 = 0
-alterparam np1 = 0
-alterparam np2 = 0
-reset
-tran 0.5n 400n 0 0.5n
-meas tran sw0 find v(node1p) at=297n
-meas tran sw1 find v(node1p) at=397n
-let sw_v = (sw0 - sw1)*1.5e-12
-set sw15 = "$&sw_v"
-alterparam vid = 0
-alterparam np0 = 1
-alterparam np1 = 0
-alterparam np2 = 0
-reset
-tran 0.5n 400n 0 0.5n
-meas tran sw0 find v(node1p) at=297n
-meas tran sw1 find v(node1p) at=397n
-let sw_v = (sw0 - sw1)*1.5e-12
-set sw50 = "$&sw_v"
-alterparam vid = 0
-alterparam np0 = 1
-alterparam np1 = 1
-alterparam np2 = 0
-reset
-tran 0.5n 400n 0 0.5n
-meas tran sw0 find v(node1p) at=297n
-meas tran sw1 find v(node1p) at=397n
-let sw_v = (sw0 - sw1)*1.5e-12
-set sw100 = "$&sw_v"
-alterparam vid = 0
-alterparam np0 = 1
-alterparam np1 = 1
-alterparam np2 = 1
-reset
-tran 0.5n 400n 0 0.5n
-meas tran sw0 find v(node1p) at=297n
-meas tran sw1 find v(node1p) at=397n
-let sw_v = (sw0 - sw1)*1.5e-12
-set sw150 = "$&sw_v"
-alterparam vid = 0.4
-alterparam np0 = 1
-alterparam np1 = 1
-alterparam np2 = 1
-reset
-tran 0.5n 400n 0 0.5n
-meas tran sw0 find v(node1p) at=297n
-meas tran sw1 find v(node1p) at=397n
-let sw_v = (sw0 - sw1)*1.5e-12
-set sw210 = "$&sw_v"
-alterparam vid = 1.0
-alterparam np0 = 1
-alterparam np1 = 1
-alterparam np2 = 1
-reset
-tran 0.5n 400n 0 0.5n
-meas tran sw0 find v(node1p) at=297n
-meas tran sw1 find v(node1p) at=397n
-let sw_v = (sw0 - sw1)*1.5e-12
-set sw300 = "$&sw_v"
+set sweep_units = ( 0 0 1 2 3 3 3 )
+set sweep_vid = ( 0 0.1 0 0 0 0.4 1.0 )
+set sweep_fc = ( 0 15 50 100 150 210 300 )
+foreach i 1 2 3 4 5 6 7
+  let u = $sweep_units[$i]
+  let on0 = u ge 1
+  let on1 = u ge 2
+  let on2 = u ge 3
+  alterparam np0 = $&on0
+  alterparam np1 = $&on1
+  alterparam np2 = $&on2
+  alterparam vid = $sweep_vid[$i]
+  reset
+  tran 0.5n 400n 0 0.5n
+  meas tran sw0 find v(node1p) at=297n
+  meas tran sw1 find v(node1p) at=397n
+  let const.sweep[$i - 1] = (sw0 - sw1)*cint*1e15 - $sweep_fc[$i]
+end
 
-let cint = 1.5e-12
+setplot const
 let g0 = 0.3e-12/cint
-let gain = -($sa - $sb)/0.1666667
+let gain = -(step_diff[0] - step_diff[1])/0.1666667
 let gain_error_pct = (gain/g0 - 1)*100
-let dac_ratio = ($sc - $sb)/($sa - $sb)
+let dac_ratio = (step_diff[2] - step_diff[1])/(step_diff[0] - step_diff[1])
 * excess at the mean of 1.5 units a half, from the 2-unit runs and the extra unit of C
-let cm_excess_fc = (($cma + $cmb)/2 - ($cmc - $cmb))*cint*1e15
-let trim_fc = ($cmb - $cmd)*cint*1e15
-let lo = vector(2)
-let lo[0] = $cmlo
-let lo[1] = $cmlo2
-let node1_cm_min = vecmin(lo)
-let lo[0] = -$cmhi
-let lo[1] = -$cmhi2
-let node1_cm_max = -vecmin(lo)
-let lo4 = vector(4)
-let lo4[0] = $fglo
-let lo4[1] = $fglon
-let lo4[2] = $fglo2
-let lo4[3] = $fglon2
-let fg_min = vecmin(lo4)
-let lo4[0] = -$fgphi
-let lo4[1] = -$fgphin
-let lo4[2] = -$fgphi2
-let lo4[3] = -$fgphin2
-let fgp_max = -vecmin(lo4)
+let cm_excess_fc = ((step_cm[0] + step_cm[1])/2 - (step_cm[2] - step_cm[1]))*cint*1e15
+let trim_fc = (step_cm[1] - step_cm[3])*cint*1e15
+let node1_cm_min = min(cm_lo[0], cm_lo[1])
+let node1_cm_max = max(cm_hi[0], cm_hi[1])
+let fg_min = min(fg_lo[0], fg_lo[1])
+let fgp_max = max(fgp_hi[0], fgp_hi[1])
+let plate_error_mv = max(plate_err[0], plate_err[1])*1000
+
+* f_g capacitance in collect and sense, from the trim step of run D
+let fg_cap = trim_f*0.5/(fg_collect[1] - fg_collect[3])
+
+* run A, + half
+let n_spill_end_v = ends[0]
+let n_sense_end_v = ends[1]
+let n_end_ua = ends[2]*fg_cap*1e6
+let p_spill_end_v = ends[3]
+let p_sense_end_v = ends[4]
+let p_end_ua = ends[5]*ends[6]*1e6
+
+* worst half of runs A and B
+let n_steps = vector(4)
+let p_steps = vector(4)
+let margins = vector(8)
+foreach j 0 1 2 3
+  let b = 9*$j
+  let n_steps[$j] = abs(ends[b + 1] - ends[b])
+  let p_steps[$j] = abs(ends[b + 4] - ends[b + 3])
+  let margins[2*$j] = ends[b + 7] - 4*ut_v
+  let margins[2*$j + 1] = ends[b + 8] - (vcm + 0.14) - 4*ut_v
+end
+let n_end_step_mv = vecmax(n_steps)*1000
+let p_end_step_mv = vecmax(p_steps)*1000
+let p_margin_mv = vecmin(margins)*1000
+
+let sweep_q15_fc = sweep[1] - sweep[0]
+let sweep_q50_fc = sweep[2] - sweep[0]
+let sweep_q100_fc = sweep[3] - sweep[0]
+let sweep_q150_fc = sweep[4] - sweep[0]
+let sweep_q210_fc = sweep[5] - sweep[0]
+let sweep_q300_fc = sweep[6] - sweep[0]
+
 echo "gain_error_pct = $&gain_error_pct"
+echo "plate_error_mv = $&plate_error_mv"
 echo "dac_ratio = $&dac_ratio"
 echo "cm_excess_fc = $&cm_excess_fc"
 echo "trim_fc = $&trim_fc"
@@ -233,12 +202,16 @@ echo "node1_cm_min = $&node1_cm_min"
 echo "node1_cm_max = $&node1_cm_max"
 echo "fg_min = $&fg_min"
 echo "fgp_max = $&fgp_max"
-let sweep_q15_fc = ($sw15 - $sw0)*1e15 - 15
-let sweep_q50_fc = ($sw50 - $sw0)*1e15 - 50
-let sweep_q100_fc = ($sw100 - $sw0)*1e15 - 100
-let sweep_q150_fc = ($sw150 - $sw0)*1e15 - 150
-let sweep_q210_fc = ($sw210 - $sw0)*1e15 - 210
-let sweep_q300_fc = ($sw300 - $sw0)*1e15 - 300
+echo "vcasp_v = $&vcasp_v"
+echo "p_margin_mv = $&p_margin_mv"
+echo "n_spill_end_v = $&n_spill_end_v"
+echo "n_sense_end_v = $&n_sense_end_v"
+echo "n_end_step_mv = $&n_end_step_mv"
+echo "n_end_ua = $&n_end_ua"
+echo "p_spill_end_v = $&p_spill_end_v"
+echo "p_sense_end_v = $&p_sense_end_v"
+echo "p_end_step_mv = $&p_end_step_mv"
+echo "p_end_ua = $&p_end_ua"
 echo "sweep_q15_fc = $&sweep_q15_fc"
 echo "sweep_q50_fc = $&sweep_q50_fc"
 echo "sweep_q100_fc = $&sweep_q100_fc"

@@ -12,86 +12,80 @@ rsn sn vinn 2k
 vstep c_step 0 pulse(0 {vdig} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
 
 * unit enables, ticks 8 to 15
-* Every cycle steps the same units on both halves (fb = 0). One unit a half is stepped in
-* every cycle and a second one in odd cycles. The trim unit stands in for the common-mode
-* loop with a fixed pattern chosen from the measured excess: every other cycle, and every
-* cycle at the high supply (ff_hot), where the refill excess is about twice as large.
-.param trimper = {vdd > 1.9 ? tc : 2*tc}
+* Every cycle steps the same units on both halves (fb = 0): one unit a half in every
+* cycle and a second one in odd cycles.
 vdp2 c_dacp2 0 0
 vdp1 c_dacp1 0 pulse(0 {vdig} {tc+8*tk} 0.2n 0.2n {8*tk-0.2n} {2*tc})
 vdp0 c_dacp0 0 pulse(0 {vdig} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
 vdn2 c_dacn2 0 0
 vdn1 c_dacn1 0 pulse(0 {vdig} {tc+8*tk} 0.2n 0.2n {8*tk-0.2n} {2*tc})
 vdn0 c_dacn0 0 pulse(0 {vdig} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
-vtrim c_trim 0 pulse(0 {vdig} {8*tk} 0.2n 0.2n {8*tk-0.2n} {trimper})
+
+* common-mode trim, as the controller fires it
+* The latch decides at the strobe (tick 0), the flop takes its output at the start of
+* spill, and the trim steps with the background in ticks 8 to 15.
+.model level_in adc_bridge(in_low=0.7 in_high=0.8)
+.model level_out dac_bridge(out_low=0 out_high={vdig} t_rise=0.2n t_fall=0.2n)
+.model trim_flop d_dff
+.model trim_gate d_and
+abridges [cm1 c_spill c_step] [cm_high spill_clock step_window] level_in
+aflop cm_high spill_clock null null trim_hold trim_hold_b trim_flop
+agate [trim_hold step_window] trim_fire trim_gate
+adrive [trim_fire] [c_trim] level_out
 
 .include benches/int1_harness.inc
 
-.save v(node1p) v(node1n) v(xdut.xp.fg) v(xdut.xn.fg)
+.save v(node1p) v(node1n) v(c_trim) v(vdig)
 
 * Cycle 3 takes a 0.5 V input step, so node1 starts the run near 0.1 V differential.
 * The two runs of opposite sign separate the decay from the offset drift.
 .control
 set num_threads=1
-alterparam vid1 = -0.5
-reset
-tran 0.5n 6800n 0 0.5n
-meas tran p0 find v(node1p) at=397n
-meas tran n0 find v(node1n) at=397n
-meas tran p64 find v(node1p) at=6797n
-meas tran n64 find v(node1n) at=6797n
-meas tran fga min v(xdut.xp.fg) from=6450n to=6475n
-meas tran fgb min v(xdut.xn.fg) from=6450n to=6475n
-let cm = (v(node1p)+v(node1n))/2
-let cmlo_v = vecmin(cm)
-set cmlo = "$&cmlo_v"
-let cmhi_v = vecmax(cm)
-set cmhi = "$&cmhi_v"
-let d0_v = p0 - n0
-set da0 = "$&d0_v"
-let d64_v = p64 - n64
-set da64 = "$&d64_v"
-let fgl = vector(2)
-let fgl[0] = fga
-let fgl[1] = fgb
-let fgl_v = vecmin(fgl)
-set fglo = "$&fgl_v"
+let cycles = 32
+let t_start = 397n
+let t_end = t_start + cycles*100n
+let t_stop = t_end + 3n
+let start = vector(2)
+let end = vector(2)
+let cm_lo = vector(2)
+let cm_hi = vector(2)
+let duty = vector(2)
+set run_vid = ( -0.5 0.5 )
+foreach i 1 2
+  alterparam vid1 = $run_vid[$i]
+  reset
+  tran 0.5n $&t_stop 0 0.5n
+  meas tran p0 find v(node1p) at=$&t_start
+  meas tran n0 find v(node1n) at=$&t_start
+  meas tran p1 find v(node1p) at=$&t_end
+  meas tran n1 find v(node1n) at=$&t_end
+  meas tran trim_area integ v(c_trim) from=$&t_start to=$&t_end
+  meas tran high find v(vdig) at=$&t_start
+  let cm = (v(node1p) + v(node1n))/2
+  meas tran cm_min min cm from=$&t_start to=$&t_end
+  meas tran cm_max max cm from=$&t_start to=$&t_end
+  let k = $i - 1
+  let const.start[k] = p0 - n0
+  let const.end[k] = p1 - n1
+  let const.cm_lo[k] = cm_min
+  let const.cm_hi[k] = cm_max
+  let const.duty[k] = trim_area/(high*50n*cycles)
+end
 
-alterparam vid1 = 0.5
-reset
-tran 0.5n 6800n 0 0.5n
-meas tran p0 find v(node1p) at=397n
-meas tran n0 find v(node1n) at=397n
-meas tran p64 find v(node1p) at=6797n
-meas tran n64 find v(node1n) at=6797n
-let cm = (v(node1p)+v(node1n))/2
-let cmlo_v = vecmin(cm)
-set cmlo2 = "$&cmlo_v"
-let cmhi_v = vecmax(cm)
-set cmhi2 = "$&cmhi_v"
-let d0_v = p0 - n0
-set db0 = "$&d0_v"
-let d64_v = p64 - n64
-set db64 = "$&d64_v"
-
-let start = ($da0 - $db0)/2
-let end = ($da64 - $db64)/2
-let loss_pct_per_cycle = (1 - (end/start)^(1/64))*100
-let drift_mv_per_cycle = (($da64 + $db64) - ($da0 + $db0))/2/64*1000
-let lo = vector(2)
-let lo[0] = $cmlo
-let lo[1] = $cmlo2
-let node1_cm_min = vecmin(lo)
-let lo[0] = -$cmhi
-let lo[1] = -$cmhi2
-let node1_cm_max = -vecmin(lo)
-let fg_min = $fglo
-let start_mv = start*1000
+setplot const
+let first = (start[0] - start[1])/2
+let last = (end[0] - end[1])/2
+let loss_pct_per_cycle = (1 - (last/first)^(1/cycles))*100
+let drift_mv_per_cycle = ((end[0] + end[1]) - (start[0] + start[1]))/2/cycles*1000
+let start_mv = first*1000
+let node1_cm_min = min(cm_lo[0], cm_lo[1])
+let node1_cm_max = max(cm_hi[0], cm_hi[1])
+let trim_duty = (duty[0] + duty[1])/2
 echo "loss_pct_per_cycle = $&loss_pct_per_cycle"
 echo "start_mv = $&start_mv"
 echo "drift_mv_per_cycle = $&drift_mv_per_cycle"
 echo "node1_cm_min = $&node1_cm_min"
 echo "node1_cm_max = $&node1_cm_max"
-echo "fg_min = $&fg_min"
+echo "trim_duty = $&trim_duty"
 .endc
 .end

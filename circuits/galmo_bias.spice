@@ -34,19 +34,22 @@ XM8 vd vnb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 XC4 vssa vd sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 
 * P levels
-* These hang from vdda (npg 0.2 V below, npd 0.45 V below) so that the refill node
-* stays under vdda + 0.2 V at every supply.
+* These hang from vdda (npg 0.2 V below, npd 0.39 V below) so that the refill node
+* stays under vdda + 0.2 V and the P cascode keeps its margin at the top of node 1.
+* The P replicas are lvt like the devices they copy.
 XR3 vdda npg vssa sky130_fd_pr__res_high_po w=1 l=609
-XM9 vgp vgp npg vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM9 vgp vgp npg vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM10 vgp vnb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR4 npg npd vssa sky130_fd_pr__res_high_po w=1 l=1523
-XM11 vcasp vcasp npd vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XR4 npg npd vssa sky130_fd_pr__res_high_po w=1 l=1169
+XM11 vcasp vcasp npd vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM12 vcasp vnb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC5 vssa vgp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC6 vssa vcasp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * P spill level
-XM13 vssa vcasp vdp vdda sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* The spills of four halves pump about 8 uA into vdp, so the follower is wide enough to
+* carry that at the replica's current density.
+XM13 vssa vcasp vdp vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 XM14 vdp vpb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC7 vssa vdp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 .ends galmo_bias

@@ -1,15 +1,48 @@
 * galmo first integrator
-.subckt galmo_int1_half vin vm node dac2 dac1 dac0 trim pre pre_b clamp clamp_b track track_b
+
+* bootstrapped gate
+* The capacitor is charged to vdda while rest is high and is then lifted onto the input.
+* Its bottom plate is grounded by rest and not by on_b, because grounding it while the
+* gate is still falling would pull the sampled input down through XINA.
+.subckt galmo_int1_boot gate ina inb on on_b rest vdda vssa
+XCB bot top sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XBB bot rest vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBT vdda gate top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XXH x gate top top sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XON gate x top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XXK x on bot vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XXL x gate bot vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XINA bot gate ina vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XINB bot gate inb vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* off: a cascode on vdda keeps the pull-down within its voltage rating
+XOC gate vdda mid vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOF mid on_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends galmo_int1_boot
+
+.subckt galmo_int1_half vin vm node dac2 dac1 dac0 trim pre pre_b clamp clamp_b tgate
 + spill spill_b sense sense_b step step_b preset preset_b vrefp vrefn vcm vg vcas vd vgp vcasp vdp
 + vdda vssa
 
 * input plate
-* The plate must settle from the spill kick well inside the spill, so the gate is wide and
-* the nfet is lvt (the pfet barely conducts near 0.9 V).
-XTN vm track vin vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTP vm track_b vin vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XC1 vm vf sky130_fd_pr__cap_mim_m3_1 w=17.16 l=17.16
-XC2 fg vf sky130_fd_pr__cap_mim_m3_1 w=17.16 l=17.16
+* The gate comes from a bootstrap, so the switch keeps a constant overdrive over the
+* plate range at every supply.
+XTN vm tgate vin vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sampling pair, six units each
+* The single 26 fF cap makes up the input charge lost to the plate parasitics, so that a
+* DAC unit equals a 1/6 V input step.
+XC10 vm vf sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XC11 vm vf sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XC12 vm vf sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XC13 vm vf sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XC14 vm vf sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XC15 vm vf sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XC1X vm vf sky130_fd_pr__cap_mim_m3_1 w=3.46 l=3.46
+XC20 fg vf sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XC21 fg vf sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XC22 fg vf sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XC23 fg vf sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XC24 fg vf sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XC25 fg vf sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 
 * v_f clamp
 * Kept small because its junctions are the v_f parasitic that reduces Cs1
@@ -25,65 +58,100 @@ XSP x spill vd vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XSE x sense y vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Small gate area, so that MC adds little nonlinear capacitance to the node
 XMC node vcas y vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Between senses MC keeps charging Y in weak inversion. The MIM slows that creep so
+* Between senses MC keeps charging Y in weak inversion. Two units slow that creep so
 * that Y stays about 0.1 V below the lowest node level and MC stays saturated.
-XCY vssa y sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+XCY0 vssa y sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCY1 vssa y sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 
-* DAC units, 99 fF each
-* Sized against the input path so that one unit equals a 1/6 V input step (DAC ratio 1.000)
-XU0 pu0 fg sky130_fd_pr__cap_mim_m3_1 w=6.899 l=6.899
+* DAC units, one array unit each
+XU0 pu0 fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XU0P pu0 dac0 vrefp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XU0N pu0 dac0 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU1 pu1 fg sky130_fd_pr__cap_mim_m3_1 w=6.899 l=6.899
+XU1 pu1 fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XU1P pu1 dac1 vrefp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XU1N pu1 dac1 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU2 pu2 fg sky130_fd_pr__cap_mim_m3_1 w=6.899 l=6.899
+XU2 pu2 fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XU2P pu2 dac2 vrefp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XU2N pu2 dac2 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* background unit, 400 fF (200 fC)
-XUB pub fg sky130_fd_pr__cap_mim_m3_1 w=13.98 l=13.98
+* background, four units (200 fC)
+XUB0 pub fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XUB1 pub fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XUB2 pub fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XUB3 pub fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XUBP pub step vrefp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XUBN pub step vrefn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUBN pub step vrefn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* trim unit, 60 fF (30 fC)
-XUT put fg sky130_fd_pr__cap_mim_m3_1 w=5.31 l=5.31
+* trim, one unit (50 fC)
+XUT put fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XUTP put trim vrefp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUTN put trim vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * P refill
 XPPRE fgp pre_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTP xp vgp fgp vdda sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* The P devices are lvt so that they keep 50 mV of saturation margin at 1.62 V with the
+* node at vcm + 0.14 V
+XMTP xp vgp fgp vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XPSP xp spill_b vdp vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPSE xp sense_b yp vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMCP node vcasp yp vdda sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The sense switch and the cascode are strong enough that the first nanoseconds of sense
+* are not limited by them. The node loss at 85 C falls as the cascode grows, because the
+* refill then ends on its transfer device and not on the cascode current.
+XPSE xp sense_b yp vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMCP node vcasp yp vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 * The refill MIM is stepped up, so its plate driver takes step_b
-XCR pur fgp sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
-XURP pur step_b vrefp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCR0 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCR1 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCR2 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCR3 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCR4 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCR5 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCR6 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+* Wide, because sense kicks pur down and it must be back at vrefp by the end of sense
+XURP pur step_b vrefp vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XURN pur step_b vrefn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* A fixed 300 fF keeps the refill swing near 0.35 V
-XCF vssa fgp sky130_fd_pr__cap_mim_m3_1 w=12.08 l=12.08
+* Three fixed units keep the refill swing near 0.3 V
+XCF0 vssa fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCF1 vssa fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCF2 vssa fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 
 * integrating node
 * Long channels keep the off-state leakage to vcm out of the loss row at 85 C
 XRN node preset vcm vssa sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRP node preset_b vcm vdda sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* Drawn below 1.5 pF by the node's junctions and the expected follower load, so that the
-* total is 1.5 pF
-XCI vssa node sky130_fd_pr__cap_mim_m3_1 w=26.545 l=26.545
+* Thirteen units and a single 74 fF cap, below 1.5 pF by the node's junctions, the
+* cascode drains and the loads
+XCI0 vssa node sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCI1 vssa node sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCI2 vssa node sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCI3 vssa node sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCI4 vssa node sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCI5 vssa node sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCI6 vssa node sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCI7 vssa node sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCI8 vssa node sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCI9 vssa node sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCI10 vssa node sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCI11 vssa node sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCI12 vssa node sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCIX vssa node sky130_fd_pr__cap_mim_m3_1 w=5.93 l=5.93
 .ends galmo_int1_half
 
 .subckt galmo_int1 vinp vinn node1p node1n dacp2 dacp1 dacp0 dacn2 dacn1 dacn0 trim pre pre_b
 + clamp clamp_b track track_b spill spill_b join join_b sense sense_b step step_b preset preset_b
 + vrefp vrefn vcm vg vcas vd vgp vcasp vdp vdda vssa
-XP vinp vmp node1p dacp2 dacp1 dacp0 trim pre pre_b clamp clamp_b track track_b spill spill_b
+XP vinp vmp node1p dacp2 dacp1 dacp0 trim pre pre_b clamp clamp_b tgatep spill spill_b
 + sense sense_b step step_b preset preset_b vrefp vrefn vcm vg vcas vd vgp vcasp vdp vdda vssa
 + galmo_int1_half
-XN vinn vmn node1n dacn2 dacn1 dacn0 trim pre pre_b clamp clamp_b track track_b spill spill_b
+XN vinn vmn node1n dacn2 dacn1 dacn0 trim pre pre_b clamp clamp_b tgaten spill spill_b
 + sense sense_b step step_b preset preset_b vrefp vrefn vcm vg vcas vd vgp vcasp vdp vdda vssa
 + galmo_int1_half
 
-* plate join
-XJN vmp join vmn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJP vmp join_b vmn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* track gates, recharged during join
+XBP tgatep vinp vinp track track_b join vdda vssa galmo_int1_boot
+XBN tgaten vinn vinn track track_b join vdda vssa galmo_int1_boot
+
+* plate join, its bootstrap recharged during track
+* The bootstrap reaches both plates, so it loads them alike.
+XBJ jgate vmp vmn join join_b track vdda vssa galmo_int1_boot
+XJN vmp jgate vmn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends galmo_int1

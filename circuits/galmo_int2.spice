@@ -9,10 +9,10 @@
 * cannot sink the f_g spill step that would otherwise reach the plate.
 XTN vm track vin vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTP vm track_b vin vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* C1 = C2 = 771 fF, so Cs2 times the follower gain (0.979) is 375 fF, with 0.6 % added
-* for the i1 to i2 path loss seen in the channel (convert_typ at tt)
-XC1 vm vf sky130_fd_pr__cap_mim_m3_1 w=19.48 l=19.48
-XC2 fg vf sky130_fd_pr__cap_mim_m3_1 w=19.48 l=19.48
+* C1 = C2 = 787 fF, so that one DAC2 unit equals a 1/15 V step of node 1 through the
+* followers and the plates (dac_ratio in integrator2 at tt)
+XC1 vm vf sky130_fd_pr__cap_mim_m3_1 w=19.69 l=19.69
+XC2 fg vf sky130_fd_pr__cap_mim_m3_1 w=19.69 l=19.69
 
 * v_f clamp
 * Kept small because its junctions are the v_f parasitic that reduces Cs2
@@ -32,7 +32,7 @@ XMC node vcas y vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=
 * that Y stays about 0.1 V below the lowest node level and MC stays saturated.
 XCY vssa y sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 
-* DAC units, 50 fF each (25 fC, the doubled feedback on 214 fF)
+* DAC units, 50 fF each (25 fC, the doubled feedback on 400 fF)
 XU0 pu0 fg sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XU0P pu0 dac0 vrefp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XU0N pu0 dac0 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,20 +48,23 @@ XUB pub fg sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
 XUBP pub step vrefp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XUBN pub step vrefn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* trim unit, 40 fF (20 fC)
-XUT put fg sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+* trim unit, 56 fF (28 fC)
+* It must exceed the largest common-mode excess (ff_hot) with margin, while the smallest
+* (ss_cold) must still fire it in a tenth of the cycles.
+XUT put fg sky130_fd_pr__cap_mim_m3_1 w=5.14 l=5.14
 XUTP put trim vrefp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUTN put trim vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * P refill
 XPPRE fgp pre_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTP xp vgp fgp vdda sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMTP xp vgp fgp vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XPSP xp spill_b vdp vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPSE xp sense_b yp vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMCP node vcasp yp vdda sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPSE xp sense_b yp vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMCP node vcasp yp vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * The refill MIM is stepped up, so its plate driver takes step_b
-* scaled from stage 1 by the common drain, 212 against 275 fC
-XCR pur fgp sky130_fd_pr__cap_mim_m3_1 w=16.86 l=16.86
+* Sized for a common-mode excess of 5 to 18 fC over the corners (integrator2), so that
+* the trim fires in about 20 to 80 % of the cycles
+XCR pur fgp sky130_fd_pr__cap_mim_m3_1 w=17.23 l=17.23
 XURP pur step_b vrefp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XURN pur step_b vrefn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * A fixed 300 fF keeps the refill swing near 0.35 V
@@ -71,9 +74,9 @@ XCF vssa fgp sky130_fd_pr__cap_mim_m3_1 w=12.08 l=12.08
 * Long channels keep the off-state leakage to vcm out of the loss row at 85 C
 XRN node preset vcm vssa sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRP node preset_b vcm vdda sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* Drawn below 214 fF by the node's junctions and four latch inputs, so that the total is
-* 214 fF
-XCI vssa node sky130_fd_pr__cap_mim_m3_1 w=8.48 l=8.48
+* Drawn about 94 fF below 400 fF for the junctions of MC, MCP and the preset switches and
+* for four latch inputs, so that one DAC unit moves the node by 62.5 mV (integrator2)
+XCI vssa node sky130_fd_pr__cap_mim_m3_1 w=12.22 l=12.22
 .ends galmo_int2_half
 
 .subckt galmo_int2 vinp vinn node2p node2n dacp2 dacp1 dacp0 dacn2 dacn1 dacn0 trim pre pre_b

@@ -1,0 +1,105 @@
+Drawn first integrator
+======================
+
+The layout of galmo_int1 is drawn by layout/galmo_int1.tcl in Magic, with the kit's
+``sky130::*_draw`` generators for every device, and ``make core`` runs it and then the
+DRC, LVS and extraction of signoff/int1.toml. The script reads circuits/galmo_int1.spice
+each time, flattens it and places what it finds, so a change of size or a new device
+in the schematic needs no change in the script unless it should sit somewhere in
+particular. It writes build/core/galmo_int1.gds and its cells as .mag files in
+build/core/mag.
+
+.. image:: ../galmo_int1.png
+
+Floorplan
+---------
+
+The MIM units of both halves sit in one array in the middle. The devices of the + side
+(XP, XBP, and the join switch XJN with its bootstrap XBJ) are placed in rows on the left,
+and those of the - side (XN, XBN) are their mirror image on the right, so the transfer
+devices and cascodes of the two halves are mirrored about the array's axis with their
+switches beside them. Between each device side and the array there are two banks of
+vertical metal4 trunks, one for the device tracks and one for the array tracks. A net
+with more than one trunk is joined by a metal3 track in the channel across the top.
+Every port is labelled on metal4 at the top end of one of its trunks.
+
+======  ==========================================================
+Layer   Use
+======  ==========================================================
+metal1  straight stubs from the transistor terminals
+metal2  horizontal tracks in the device channels
+metal3  horizontal tracks in the array channels and across the top
+metal4  MIM plate stubs and the vertical trunks
+======  ==========================================================
+
+Each transistor is drawn with nf = 1 and its own guard ring from the generator, with
+its gate contact at the top only. One wider than 20 um is drawn as equal parallel
+devices side by side (XMCP, W = 160 um, as eight of 20 um), which LVS merges again. The gate stub runs up to the channel above its row,
+and the source, drain and guard-ring stubs run down to the channel below. Within a
+channel the terminals of the row above take the upper tracks and the gates of the row
+below take the lower ones, so that stubs never cross on metal1. Every pfet has its own
+n-well, which suits the bootstrap devices whose body is the boosted node.
+
+Each bootstrap takes two rows: its gate drivers and its capacitor above, and the
+devices on the boosted gate (the track or join switch among them) below. The gate is
+then a single track between the two rows and needs no trunk. Its capacitor sits in the
+row, not in the array, for the same reason. See int1-bootstrap-parasitics.rst.
+
+MIM array
+---------
+
+The dummies take the size of the DAC unit XP.XU0, today w = l = 6.91 um, and every
+other MIM of the array is drawn at its own size in a slot of the same grid. Slots are
+10 um apart horizontally, because Magic keeps a MIM 1.34 um from unrelated metal3
+(capm.11), which allows units of up to 7 um. The core has 10 by 10 slots and a ring of
+dummies around it, 144 units in all. Rows 0 to 4 are written out in array_plan and rows
+5 to 9 are their point mirror with the sides exchanged, so each unit of the + half has
+its twin of the - half at the mirrored slot. Every dummy has both plates on vssa, and
+LVS drops such shorted units.
+
+=====================  ================================  ===============
+Role                   Instances                         Slots per side
+=====================  ================================  ===============
+C1                     XC10 to XC15, XC1X                7
+C2                     XC20 to XC25                      6
+C_int                  XCI0 to XCI12, XCIX               14
+refill, fixed refill   XCR0 to XCR6, XCF0 to XCF2        7, 3
+background             XUB0 to XUB3                      4
+DAC, trim              XU0 to XU2, XUT                   3, 1
+Y creep                XCY0, XCY1                        2
+spare                                                    3
+=====================  ================================  ===============
+
+Each slot gets its two plates from the schematic, top plate first, so the plan only
+decides positions. A unit whose role has no slot left goes into a spare slot, and a
+slot left without a unit becomes a dummy, each with a note in build/core/magic.log.
+Each MIM instance takes one slot, and one larger than 7 um stops the script.
+
+Results
+-------
+
+=========================================  ===============================
+Check                                      Result
+=========================================  ===============================
+DRC, Magic full rules and KLayout deck     no violation
+LVS                                        182 devices and 38 ports match
+Area (galmo_int1.area_um2)                 85,560 um2, 388 by 221 um
+Wiring capacitance (galmo_int1.wiring_fF)  4,748 fF
+=========================================  ===============================
+
+The extracted wiring adds about 315 fF to each integrating node, 235 fF to each v_f
+and 215 fF to each sampling plate, so C_int and the DAC units have to be sized against
+the extracted netlist (signoff extract signoff/int1.toml galmo_int1). About 7 fF of
+each unit is its own (a lone unit extracts 4.7 fF between its plates and 2.4 fF from
+its bottom plate to the substrate), the rest is the tracks and trunks. The join switch
+sits on the + side, so vmn crosses to it. vmp gets a trunk of the same length on the
+- side, which keeps the two plates within 5 fF of each other. See
+int1-extracted-gain.rst for what this does to the stage gain.
+
+Extending it
+------------
+
+A new device lands in an extra row at the bottom of its side with a note in
+build/core/magic.log. To give it a place, its path goes into device_rows (for example
+XP.XNEW). A new MIM of the array needs a role in mim_roles and, for a chosen position,
+tokens in array_plan. Otherwise its units fill the spare slots in order.

@@ -1,0 +1,39 @@
+MIM unit array of the first integrator
+======================================
+
+Every MIM of galmo_int1 is built from one unit, a cap_mim_m3_1 of w = l = 6.91 um
+(99.69 fF at tt), one instance per unit so that each draws its own mismatch. The DAC
+unit is one unit, so the unit size is the DAC's. The counts are:
+
+================================  ==================  =====================
+Capacitor                         Units               Instances
+================================  ==================  =====================
+C1 (v_m to v_f)                   6 a half            XC10 to XC15
+C2 (f_g to v_f)                   6 a half            XC20 to XC25
+DAC                               1 each, 3 a half    XU0, XU1, XU2
+Background                        4 a half            XUB0 to XUB3
+Trim                              1 a half            XUT
+Refill (stepped)                  7 a half            XCR0 to XCR6
+Fixed refill                      3 a half            XCF0 to XCF2
+C_int                             13 a half           XCI0 to XCI12
+N cascode source                  2 a half            XCY0, XCY1
+Bootstrap                         1 each, 3 a cell    XCB in XBP, XBN, XBJ
+================================  ==================  =====================
+
+That is 45 units a half and 93 for the cell. Two capacitors are not a whole number of
+units, and each half has one of each: XC1X (w = l = 3.46 um, 26 fF) beside C1, and XCIX
+(w = l = 5.93 um, 74 fF) beside C_int.
+
+With C1 = C2 = 6 units the DAC unit would equal a 1/6 V input step only if no input
+charge were lost. With the bootstrapped switches and the first-cut capacitors,
+integrator1 at tt gave a DAC ratio of 1.017 where the drawn values give 0.995
+(build/int1/i1_tt_a), so the input path delivers 2.2 % less than C1 C2 / (C1 + C2).
+XC1X raises the sampling capacitance by that much, and the ratio is then 1.0002
+(build/int1/i1_tt_e).
+
+The node's junctions, the cascode drains and the loads of galmo_follower and the
+common-mode latch make up the rest of the 1.5 pF that the stage gain is measured
+against. One unit more or less on C_int moves the gain by 6.7 %, and the P cascode of
+W = 160 um alone moved it by about 2 %, so XCIX sets the gain. With it the gain error
+is +0.74 % at tt, +0.02 % at ss_cold and -0.76 % at ff_hot (build/int1/i1_tt_e,
+build/int1/i1_ss_cold_e, build/int1/i1_ff_hot_e).
