@@ -11,34 +11,39 @@ mode_bit = $(if $(filter fast,$(MODE)),0,$(if $(filter fine,$(MODE)),1,$(error M
 RTL := rtl/galmo_controller.sv
 COSIM := build/rtl/galmo_cosim.vvp
 
-.PHONY: all rtl typ test unit corners mc crossed signoff clean
+.PHONY: all rtl core-gds typ test unit corners mc crossed core clean
 
-all: rtl
+all: rtl core-gds
 
 rtl: $(COSIM)
+
+# Every bench simulates the drawn first integrator, extracted from this GDS
+INT1_GDS := build/core/galmo_int1.gds
+core-gds: $(INT1_GDS)
 
 $(COSIM): benches/galmo_cosim.sv $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ benches/galmo_cosim.sv $(RTL)
 
 # one conversion on transistors at the typical corner
-typ: rtl
+typ: all
 	signoff sim $(CONFIG) convert_typ --corner tt --at vin=$(VIN) --at mode=$(mode_bit) --out build/typ
 	@tclsh scripts/typ_report.tcl build/typ/spec/convert_typ
 
-unit: rtl
+unit: all
 	tclsh tests/all.tcl
 
 test: unit
+	signoff run signoff/int1.toml
 	signoff run $(CONFIG)
 
-corners: rtl
-	for bench in integrator1 loss1 transfer convert_typ convert_fine; do \
+corners: all
+	for bench in integrator1 integrator2 loss1 transfer convert_typ convert_fine; do \
 	    signoff sim $(CONFIG) $$bench --corner $(CORNERS) || exit 1; \
 	done
 
 # offset over 30 seeds, then the common-mode hold of a fast conversion over 10 seeds a corner
-mc: rtl
+mc: all
 	signoff sim $(CONFIG) offset1 --corner tt --samples 30 --out build/mc/offset1
 	signoff sim sweeps/mc.toml convert_typ --corner $(CORNERS) --samples 10 --out build/mc/cm_hold
 
@@ -46,14 +51,12 @@ mc: rtl
 CROSSED := ss_cold_1v98,ff_hot_1v62,ss_rc_low,ff_rc_high,sf_cold,fs_cold,sf_hot,fs_hot,tt_cold,tt_hot
 CROSSED_BENCHES := integrator1 integrator2 follower latch quant controller_smoke
 
-crossed: rtl
+crossed: all
 	signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --out build/crossed
 
 # drawn first integrator: the layout script, then DRC, LVS and C extraction
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-INT1_GDS := build/core/galmo_int1.gds
 
-.PHONY: core
 core: $(INT1_GDS)
 	signoff run signoff/int1.toml --only drc,lvs,pex -j 1
 

@@ -30,26 +30,26 @@ ain [clk rst_n start mode t0 t1 t2 cm1 cm2]
 acontroller [d_clk d_rst_n d_start d_mode d_t0 d_t1 d_t2 d_cm1 d_cm2]
 + [o_pre o_clamp o_track o_spill o_join o_sense o_sense2 o_step o_strobe o_preset
 + o_dac1p0 o_dac1p1 o_dac1p2 o_dac1n0 o_dac1n1 o_dac1n2 o_trim1
-+ o_dac2p0 o_dac2p1 o_dac2p2 o_dac2n0 o_dac2n1 o_dac2n2 o_trim2 o_valid] controller
++ o_dac2p0 o_dac2p1 o_dac2p2 o_dac2n0 o_dac2n1 o_dac2n2 o_trim2 o_trim2_up o_valid] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/galmo_cosim.vvp"]
 
 aout [o_pre o_clamp o_track o_spill o_join o_sense o_sense2 o_step o_strobe o_preset
 + o_dac1p0 o_dac1p1 o_dac1p2 o_dac1n0 o_dac1n1 o_dac1n2 o_trim1
-+ o_dac2p0 o_dac2p1 o_dac2p2 o_dac2n0 o_dac2n1 o_dac2n2 o_trim2]
++ o_dac2p0 o_dac2p1 o_dac2p2 o_dac2n0 o_dac2n1 o_dac2n2 o_trim2 o_trim2_up]
 + [c_pre c_clamp c_track c_spill c_join c_sense c_sense2 c_step c_strobe c_preset
 + c_dac1p0 c_dac1p1 c_dac1p2 c_dac1n0 c_dac1n1 c_dac1n2 c_trim1
-+ c_dac2p0 c_dac2p1 c_dac2p2 c_dac2n0 c_dac2n1 c_dac2n2 c_trim2] to_analog
++ c_dac2p0 c_dac2p1 c_dac2p2 c_dac2n0 c_dac2n1 c_dac2n2 c_trim2 c_trim2_up] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdig} t_rise=0.2n t_fall=0.2n
 
 * Drivers
 xdrivers
 + c_pre c_clamp c_track c_spill c_join c_sense c_sense2 c_step c_strobe c_preset
 + c_dac1p0 c_dac1p1 c_dac1p2 c_dac1n0 c_dac1n1 c_dac1n2 c_trim1
-+ c_dac2p0 c_dac2p1 c_dac2p2 c_dac2n0 c_dac2n1 c_dac2n2 c_trim2
++ c_dac2p0 c_dac2p1 c_dac2p2 c_dac2n0 c_dac2n1 c_dac2n2 c_trim2 c_trim2_up
 + pre pre_b clamp clamp_b track track_b spill spill_b join join_b
 + sense sense_b sense2 sense2_b step step_b strobe preset preset_b
 + dac1p0 dac1p1 dac1p2 dac1n0 dac1n1 dac1n2 trim1
-+ dac2p0 dac2p1 dac2p2 dac2n0 dac2n1 dac2n2 trim2
++ dac2p0 dac2p1 dac2p2 dac2n0 dac2n1 dac2n2 trim2 trim2_up
 + vdig 0 galmo_drivers
 
 * Loads
@@ -89,10 +89,11 @@ cdac2n0 dac2n0 0 30f
 cdac2n1 dac2n1 0 30f
 cdac2n2 dac2n2 0 30f
 ctrim2 trim2 0 30f
+ctrim2_up trim2_up 0 30f
 
 .save v(pre) v(pre_b) v(clamp) v(clamp_b) v(track) v(track_b) v(spill) v(spill_b)
 .save v(join) v(join_b) v(sense) v(sense_b) v(sense2) v(sense2_b) v(step) v(step_b)
-.save v(strobe) v(preset) v(preset_b) v(dac1p0) v(dac1n0) v(dac1n1) v(trim1) v(trim2)
+.save v(strobe) v(preset) v(preset_b) v(dac1p0) v(dac1n0) v(dac1n1) v(trim1) v(trim2) v(trim2_up)
 .save v(vdig) i(vdig)
 
 .control
@@ -199,5 +200,18 @@ let both = on_pre*on_spill + on_pre*on_sense + on_spill*on_sense
 let weighted = both[0,count-2]*interval
 let overlap_ns = mean(weighted)*length(weighted)*1e9
 echo "overlap_ns = $&overlap_ns"
+
+* The two stage-2 trims take turns, one in the step of each of the 32 cycles from cycle 1
+* (1600 ns in all), and never together.
+let on_trim2 = v(trim2) gt half
+let on_trim2_up = v(trim2_up) gt half
+let trim_both = on_trim2*on_trim2_up
+let trim_either = on_trim2 + on_trim2_up - trim_both
+let weighted_both = trim_both[0,count-2]*interval
+let weighted_either = trim_either[0,count-2]*interval
+let trim2_overlap_ns = mean(weighted_both)*length(weighted_both)*1e9
+let trim2_either_ns = mean(weighted_either)*length(weighted_either)*1e9
+echo "trim2_overlap_ns = $&trim2_overlap_ns"
+echo "trim2_either_ns = $&trim2_either_ns"
 .endc
 .end

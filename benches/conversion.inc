@@ -18,7 +18,8 @@ vstart start 0 pwl(0 0 {tstart} 0 {tstart + 2n} {vdig} {tstart + 10n} {vdig} {ts
 
 .save v(valid) v(vinset) v(vdda) v(vdig) i(vdda) i(vrefp) i(vrefn) i(vcm)
 .save v(xchannel.node1p) v(xchannel.node1n) v(xchannel.node2p) v(xchannel.node2n)
-.save v(xchannel.preset) v(xchannel.trim1) v(xchannel.trim2) v(xchannel.xint2.vmp) v(xchannel.xint2.vmn)
+.save v(xchannel.preset) v(xchannel.trim1) v(xchannel.trim2) v(xchannel.trim2_up)
+.save v(xchannel.xint2.vmp) v(xchannel.xint2.vmn)
 * KLU runs this netlist about 1.6 times faster than the default solver
 .option klu
 .tran 1n {tstop}
@@ -86,8 +87,11 @@ echo "join2_residual_mv = $&join2_residual_mv"
 * a fired trim unit is stepped for half of its cycle
 meas tran trim1_level avg v(xchannel.trim1) from=conversion_start to=conversion_end
 meas tran trim2_level avg v(xchannel.trim2) from=conversion_start to=conversion_end
+meas tran trim2_up_level avg v(xchannel.trim2_up) from=conversion_start to=conversion_end
 let trim1_duty = 2*trim1_level/v(vdig)[0]
 let trim2_duty = 2*trim2_level/v(vdig)[0]
+let trim2_up_duty = 2*trim2_up_level/v(vdig)[0]
 echo "trim1_duty = $&trim1_duty"
 echo "trim2_duty = $&trim2_duty"
+echo "trim2_up_duty = $&trim2_up_duty"
 .endc

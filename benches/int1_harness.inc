@@ -20,11 +20,11 @@ vpreset c_preset 0 pwl(0 {vdig} {npre*tc} {vdig} {npre*tc+0.2n} 0)
 
 * switch drivers, stage 2 enables tied low
 xdrivers c_pre c_clamp c_track c_spill c_join c_sense c_sense c_step c_strobe c_preset
-+ c_dacp0 c_dacp1 c_dacp2 c_dacn0 c_dacn1 c_dacn2 c_trim 0 0 0 0 0 0 0
++ c_dacp0 c_dacp1 c_dacp2 c_dacn0 c_dacn1 c_dacn2 c_trim 0 0 0 0 0 0 0 0
 + pre pre_b clamp clamp_b track track_b spill spill_b join join_b
 + sense sense_b sense2 sense2_b step step_b strobe preset preset_b
 + dacp0 dacp1 dacp2 dacn0 dacn1 dacn2 trim
-+ dac2p0 dac2p1 dac2p2 dac2n0 dac2n1 dac2n2 trim2 vdig 0 galmo_drivers
++ dac2p0 dac2p1 dac2p2 dac2n0 dac2n1 dac2n2 trim2 trim2_up vdig 0 galmo_drivers
 
 xbias ibias vg vcas vd vgp vcasp vdp vnb vdda 0 galmo_bias
 xdut vinp vinn node1p node1n dacp2 dacp1 dacp0 dacn2 dacn1 dacn0 trim pre pre_b
@@ -34,9 +34,9 @@ xdut vinp vinn node1p node1n dacp2 dacp1 dacp0 dacn2 dacn1 dacn0 trim pre pre_b
 * node1 loads as in the channel
 * Stage 2 runs with its node preset held on, so node2 stays at vcm.
 xfollower node1p node1n read1p read1n vnb vdda 0 galmo_follower
-xint2 read1p read1n node2p node2n dac2p2 dac2p1 dac2p0 dac2n2 dac2n1 dac2n0 trim2
+xint2 read1p read1n node2p node2n dac2p2 dac2p1 dac2p0 dac2n2 dac2n1 dac2n0 trim2 trim2_up
 + pre pre_b track track_b track track_b spill spill_b join join_b sense2 sense2_b
-+ step step_b vdig 0 vrefp vrefn vcm vg vcas vd vgp vcasp vdp vdda 0 galmo_int2
++ step step_b vdig 0 vrefp vrefn vcm vcm vg vcas vd vgp vcasp vdp vdda 0 galmo_int2
 xcm1 node1p vcm vcm node1n strobe cm1 cm1_b vdda 0 galmo_latch
 
 .option klu

@@ -1,6 +1,7 @@
 galmo int2 transfer gain, DAC ratio and common-mode balance through the followers
-.param vid=0.0333333 np2=0 np1=1 np0=1 nn2=0 nn1=1 nn0=1 ntrim=0
+.param vid=0.0333333 np2=0 np1=1 np0=1 nn2=0 nn1=1 nn0=1 ntrim=0 ntrimup=0
 .param tk=6.25n tc=100n npre=3
+.param node1_cm=0.9
 
 * background and refill step
 vstep c_step 0 pulse(0 {vdig} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
@@ -13,6 +14,7 @@ vdn2 c_dacn2 0 pulse(0 {vdig*nn2} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
 vdn1 c_dacn1 0 pulse(0 {vdig*nn1} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
 vdn0 c_dacn0 0 pulse(0 {vdig*nn0} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
 vtrim c_trim 0 pulse(0 {vdig*ntrim} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
+vtrimup c_trim_up 0 pulse(0 {vdig*ntrimup} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
 
 .include benches/int2_harness.inc
 
@@ -28,6 +30,7 @@ set num_threads=1
 * C: three units on the + half and one on the - half against node 1 at -2/15 V, so that
 * the two nearly cancel and node 2 stays where it is
 * D: as B with one unit on each half and the trim unit, which also nearly cancel
+* E: as B with three units on each half and the P trim unit, which also nearly cancel
 * Results are kept in shell lists because each tran starts a new plot.
 set steps = ( )
 set cm_steps = ( )
@@ -35,7 +38,7 @@ set cm_lows = ( )
 set cm_highs = ( )
 set fg_lows = ( )
 let pass = 0
-while pass < 4
+while pass < 5
   if pass = 0
     alterparam vid = 0.0333333
   end
@@ -52,6 +55,14 @@ while pass < 4
     alterparam np2 = 0
     alterparam np1 = 0
     alterparam ntrim = 1
+  end
+  if pass = 4
+    alterparam np2 = 1
+    alterparam np1 = 1
+    alterparam nn2 = 1
+    alterparam nn1 = 1
+    alterparam ntrim = 0
+    alterparam ntrimup = 1
   end
   reset
   tran 0.5n 500n 0 0.5n
@@ -88,15 +99,20 @@ let unit_step_mv = unit_step*1000
 * excess at the mean of 1.5 units a half, half a unit less drain than the 2-unit runs
 let cm_excess_fc = (($cm_steps[1] + $cm_steps[2])/2 + unit_step/2)*cint*1e15
 let trim_fc = (unit_step - $cm_steps[4] + $cm_steps[2])*cint*1e15
+let trim_up_fc = (unit_step + $cm_steps[5] - $cm_steps[2])*cint*1e15
+* N trim duty that balances the excess, with the P trim in the other cycles
+let trim_duty = (cm_excess_fc + trim_up_fc)/(trim_fc + trim_up_fc)
 let node2_cm_min = min($cm_lows[1], $cm_lows[2])
 let node2_cm_max = max($cm_highs[1], $cm_highs[2])
-* lowest f_g in collect over the four runs
-let fg_min = min(min($fg_lows[1], $fg_lows[2]), min($fg_lows[3], $fg_lows[4]))
+* lowest f_g in collect over the five runs
+let fg_min = min(min(min($fg_lows[1], $fg_lows[2]), min($fg_lows[3], $fg_lows[4])), $fg_lows[5])
 echo "gain_error_pct = $&gain_error_pct"
 echo "dac_ratio = $&dac_ratio"
 echo "unit_step_mv = $&unit_step_mv"
 echo "cm_excess_fc = $&cm_excess_fc"
 echo "trim_fc = $&trim_fc"
+echo "trim_up_fc = $&trim_up_fc"
+echo "trim_duty = $&trim_duty"
 echo "node2_cm_min = $&node2_cm_min"
 echo "node2_cm_max = $&node2_cm_max"
 echo "fg_min = $&fg_min"

@@ -1,4 +1,4 @@
-galmo_latch testbench: offset, delay, kickback on a 214 fF node
+galmo_latch testbench: offset, delay, kickback on a 400 fF node
 .param vdd={vdd}
 .param vdig={vdig}
 .param vcm=0.9
@@ -24,15 +24,15 @@ xdut ip in rp rn clk outp outn vdda 0 galmo_latch
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* kickback on floating 214 fF nodes
+* kickback on floating 400 fF nodes
 * 1 Tohm only sets the operating point; its time constant is 200 s.
 * Own reference resistors, so that this latch's kickback stays off the offset search.
 vkp skp 0 0.95
 vkn skn 0 0.85
 rkp skp kp 1e12
 rkn skn kn 1e12
-xckp kp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xckn kn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xckp kp 0 sky130_fd_pr__cap_mim_m3_1 w=13.85 l=13.85
+xckn kn 0 sky130_fd_pr__cap_mim_m3_1 w=13.85 l=13.85
 rkrp sref krp 2k
 rkrn sref krn 2k
 xkick kp kn krp krn clk koutp koutn vdda 0 galmo_latch
@@ -92,7 +92,7 @@ alterparam vstep = 0
 reset
 save v(kp) v(kn) v(koutp) v(clk) i(vdda)
 tran 0.04n 310n
-let ckick = 214e-15
+let ckick = 400e-15
 meas tran vp0 find v(kp) at=109n
 meas tran vp1 find v(kp) at=209n
 meas tran vp7 find v(kp) at=153.75n

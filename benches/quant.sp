@@ -1,7 +1,7 @@
 galmo_quant testbench: ladder taps and the three switching thresholds
 .param vdd={vdd}
 .param vdig={vdig}
-.param vcm=0.9
+.param vcm=0.978125
 .param vdm=0
 
 vdda vdda 0 {vdd}
@@ -9,15 +9,15 @@ vrefp vrefp 0 1.15
 vrefn vrefn 0 0.65
 vclk clk 0 pulse(0 {vdig} 10n 0.2n 0.2n 6.05n 100n)
 
-* node2 as floating 214 fF integrating capacitors
+* node2 as floating 400 fF integrating capacitors, at the stage-2 common-mode level
 * 1 Tohm only sets the operating point, so the latches kick node2 as they will in the
 * channel. Each search step is a fresh run and decides on its first strobe.
 vip sip 0 {vcm+vdm/2}
 vin sin 0 {vcm-vdm/2}
 rip sip node2p 1e12
 rin sin node2n 1e12
-xcp node2p 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcn node2n 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcp node2p 0 sky130_fd_pr__cap_mim_m3_1 w=13.85 l=13.85
+xcn node2n 0 sky130_fd_pr__cap_mim_m3_1 w=13.85 l=13.85
 .include circuits/galmo_quant.spice
 xdut node2p node2n vrefp vrefn clk t2 t1 t0 vdda 0 galmo_quant
 
@@ -35,8 +35,8 @@ let quant_tap_hi = v(xdut.taphi)
 let quant_tap_mid = v(xdut.tapmid)
 let quant_tap_lo = v(xdut.taplo)
 let quant_th_mv = 1000*(v(xdut.taphi) - v(xdut.taplo))
-let quant_th_err_mv = quant_th_mv - 1000*50/214*0.5
-let quant_mid_err_mv = 1000*(v(xdut.tapmid) - 0.9)
+let quant_th_err_mv = quant_th_mv - 1000*50/400*0.5
+let quant_mid_err_mv = 1000*(v(xdut.tapmid) - 0.978125)
 let quant_ladder_ua = -1e6*i(vrefp)
 echo "quant_tap_hi = $&quant_tap_hi"
 echo "quant_tap_mid = $&quant_tap_mid"
@@ -53,18 +53,18 @@ set half = "$&halfv"
 * Search state is kept in shell variables because each tran starts a new plot.
 foreach bit 2 1 0
   if $bit = 2
-    set lo = 0.06
-    set hi = 0.18
+    set lo = 0.02
+    set hi = 0.11
     set name = quant_vt2_mv
   end
   if $bit = 1
-    set lo = -0.06
-    set hi = 0.06
+    set lo = -0.03
+    set hi = 0.03
     set name = quant_vt1_mv
   end
   if $bit = 0
-    set lo = -0.18
-    set hi = -0.06
+    set lo = -0.11
+    set hi = -0.02
     set name = quant_vt0_mv
   end
   set iter = 0
@@ -104,10 +104,10 @@ meas tran vn12 find v(node2n) at=185n
 meas tran vhmin min v(xdut.taphi) from=109n to=209n
 meas tran vh0 find v(xdut.taphi) at=109n
 let quant_kick_peak_mv = 1000*(vp0 - vpmin)
-let quant_kick_net_fc = 1e15*214e-15*(vp1 - vp0)
-let quant_kick_tick7_fc = 1e15*214e-15*(vp7 - vp0)
-let quant_kick_tick12_fc = 1e15*214e-15*(vp12 - vp0)
-let quant_kick_diff12_fc = 1e15*214e-15*((vp12 - vp0) - (vn12 - vn0))
+let quant_kick_net_fc = 1e15*400e-15*(vp1 - vp0)
+let quant_kick_tick7_fc = 1e15*400e-15*(vp7 - vp0)
+let quant_kick_tick12_fc = 1e15*400e-15*(vp12 - vp0)
+let quant_kick_diff12_fc = 1e15*400e-15*((vp12 - vp0) - (vn12 - vn0))
 let quant_tap_kick_mv = 1000*(vh0 - vhmin)
 echo "quant_kick_peak_mv = $&quant_kick_peak_mv"
 echo "quant_kick_net_fc = $&quant_kick_net_fc"

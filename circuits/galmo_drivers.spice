@@ -2,9 +2,9 @@
 .subckt galmo_drivers
 + c_pre c_clamp c_track c_spill c_join c_sense c_sense2 c_step c_strobe c_preset c_dac1p0
 + c_dac1p1 c_dac1p2 c_dac1n0 c_dac1n1 c_dac1n2 c_trim1 c_dac2p0 c_dac2p1 c_dac2p2 c_dac2n0
-+ c_dac2n1 c_dac2n2 c_trim2 pre pre_b clamp clamp_b track track_b spill spill_b join join_b
-+ sense sense_b sense2 sense2_b step step_b strobe preset preset_b dac1p0 dac1p1 dac1p2 dac1n0
-+ dac1n1 dac1n2 trim1 dac2p0 dac2p1 dac2p2 dac2n0 dac2n1 dac2n2 trim2 vdig vssa
++ c_dac2n1 c_dac2n2 c_trim2 c_trim2_up pre pre_b clamp clamp_b track track_b spill spill_b join
++ join_b sense sense_b sense2 sense2_b step step_b strobe preset preset_b dac1p0 dac1p1 dac1p2
++ dac1n0 dac1n1 dac1n2 trim1 dac2p0 dac2p1 dac2p2 dac2n0 dac2n1 dac2n2 trim2 trim2_up vdig vssa
 
 * True and complement pairs
 * The true output takes two stages from its input and the complement three, each path on its
@@ -184,4 +184,8 @@ XNA_trim2 trim2_a c_trim2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 XPA_trim2 trim2_a c_trim2 vdig vdig sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNT_trim2 trim2 trim2_a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPT_trim2 trim2 trim2_a vdig vdig sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNA_trim2_up trim2_up_a c_trim2_up vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPA_trim2_up trim2_up_a c_trim2_up vdig vdig sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNT_trim2_up trim2_up trim2_up_a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPT_trim2_up trim2_up trim2_up_a vdig vdig sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends

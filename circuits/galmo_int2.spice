@@ -1,7 +1,7 @@
 * galmo second integrator
-.subckt galmo_int2_half vin vm node dac2 dac1 dac0 trim pre pre_b clamp clamp_b track track_b
-+ spill spill_b sense sense_b step step_b preset preset_b vrefp vrefn vcm vg vcas vd vgp vcasp vdp
-+ vdda vssa
+.subckt galmo_int2_half vin vm node dac2 dac1 dac0 trim trim_up_b pre pre_b clamp clamp_b track
++ track_b spill spill_b sense sense_b step step_b preset preset_b vrefp vrefn vcm vpreset vg vcas vd
++ vgp vcasp vdp vdda vssa
 
 * input plate
 * The follower output sits near 0.45 V, where the lvt nfet carries the switch.
@@ -16,8 +16,8 @@ XC2 fg vf sky130_fd_pr__cap_mim_m3_1 w=19.69 l=19.69
 
 * v_f clamp
 * Kept small because its junctions are the v_f parasitic that reduces Cs2
-XKN vf clamp vcm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKP vf clamp_b vcm vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKN vf clamp vcm vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKP vf clamp_b vcm vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fill, transfer and spill
 XPRE fg pre vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -46,12 +46,10 @@ XU2N pu2 dac2 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * background unit, 350 fF (175 fC), above the 42 fC largest negative input half step
 XUB pub fg sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
 XUBP pub step vrefp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XUBN pub step vrefn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUBN pub step vrefn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* trim unit, 56 fF (28 fC)
-* It must exceed the largest common-mode excess (ff_hot) with margin, while the smallest
-* (ss_cold) must still fire it in a tenth of the cycles.
-XUT put fg sky130_fd_pr__cap_mim_m3_1 w=5.14 l=5.14
+* trim unit, 44 fF (22 fC)
+XUT put fg sky130_fd_pr__cap_mim_m3_1 w=4.54 l=4.54
 XUTP put trim vrefp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUTN put trim vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -62,32 +60,46 @@ XPSP xp spill_b vdp vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=1
 XPSE xp sense_b yp vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMCP node vcasp yp vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * The refill MIM is stepped up, so its plate driver takes step_b
-* Sized for a common-mode excess of 5 to 18 fC over the corners (integrator2), so that
-* the trim fires in about 20 to 80 % of the cycles
-XCR pur fgp sky130_fd_pr__cap_mim_m3_1 w=17.23 l=17.23
-XURP pur step_b vrefp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Centred on the drain, so that the common-mode excess changes sign between ss_cold and
+* ff_hot and the two trims share the cycles (integrator2)
+XCR pur fgp sky130_fd_pr__cap_mim_m3_1 w=16.07 l=16.07
+XURP pur step_b vrefp vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XURN pur step_b vrefn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* P trim unit, 56 fF
+* Like the refill it delivers less than 0.5 fC per fF, so it is drawn larger than the N trim
+* for about the same charge.
+XUQ puq fgp sky130_fd_pr__cap_mim_m3_1 w=5.14 l=5.14
+XUQP puq trim_up_b vrefp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUQN puq trim_up_b vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * A fixed 300 fF keeps the refill swing near 0.35 V
 XCF vssa fgp sky130_fd_pr__cap_mim_m3_1 w=12.08 l=12.08
 
 * integrating node
-* Long channels keep the off-state leakage to vcm out of the loss row at 85 C
-XRN node preset vcm vssa sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRP node preset_b vcm vdda sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* At 1.62 V and -20 C a standard-threshold pair barely conducts at vcm (190 kOhm), and the
+* node kept the idle cycles' charge through the preset cycle. The lvt pair gives about 3 kOhm
+* there. Off, each gate sits 0.9 V beyond its source, so the leakage stays that of a junction.
+XRN node preset vpreset vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRP node preset_b vpreset vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Drawn about 94 fF below 400 fF for the junctions of MC, MCP and the preset switches and
 * for four latch inputs, so that one DAC unit moves the node by 62.5 mV (integrator2)
 XCI vssa node sky130_fd_pr__cap_mim_m3_1 w=12.22 l=12.22
 .ends galmo_int2_half
 
-.subckt galmo_int2 vinp vinn node2p node2n dacp2 dacp1 dacp0 dacn2 dacn1 dacn0 trim pre pre_b
-+ clamp clamp_b track track_b spill spill_b join join_b sense sense_b step step_b preset preset_b
-+ vrefp vrefn vcm vg vcas vd vgp vcasp vdp vdda vssa
-XP vinp vmp node2p dacp2 dacp1 dacp0 trim pre pre_b clamp clamp_b track track_b spill spill_b
-+ sense sense_b step step_b preset preset_b vrefp vrefn vcm vg vcas vd vgp vcasp vdp vdda vssa
-+ galmo_int2_half
-XN vinn vmn node2n dacn2 dacn1 dacn0 trim pre pre_b clamp clamp_b track track_b spill spill_b
-+ sense sense_b step step_b preset preset_b vrefp vrefn vcm vg vcas vd vgp vcasp vdp vdda vssa
-+ galmo_int2_half
+.subckt galmo_int2 vinp vinn node2p node2n dacp2 dacp1 dacp0 dacn2 dacn1 dacn0 trim trim_up pre
++ pre_b clamp clamp_b track track_b spill spill_b join join_b sense sense_b step step_b preset
++ preset_b vrefp vrefn vcm vpreset vg vcas vd vgp vcasp vdp vdda vssa
+XP vinp vmp node2p dacp2 dacp1 dacp0 trim trim_up_b pre pre_b clamp clamp_b track track_b spill
++ spill_b sense sense_b step step_b preset preset_b vrefp vrefn vcm vpreset vg vcas vd vgp vcasp vdp
++ vdda vssa galmo_int2_half
+XN vinn vmn node2n dacn2 dacn1 dacn0 trim trim_up_b pre pre_b clamp clamp_b track track_b spill
++ spill_b sense sense_b step step_b preset preset_b vrefp vrefn vcm vpreset vg vcas vd vgp vcasp vdp
++ vdda vssa galmo_int2_half
+
+* P trim enable
+* The P trim plate must rise when trim_up is asserted, so its plate drivers take the
+* complement, made here from the true-only enable line.
+XQN trim_up_b trim_up vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQP trim_up_b trim_up vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
 * plate join
 XJN vmp join vmn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

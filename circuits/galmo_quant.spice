@@ -3,10 +3,12 @@
 .subckt galmo_quant node2p node2n vrefp vrefn clk t2 t1 t0 vdda vssa
 
 * threshold ladder
-* The taps sit at the middle of vrefp - vrefn plus and minus 1/16 of it, so th = 1/8 of
-* (vrefp - vrefn) = 62.5 mV against C_u2 (vrefp - vrefn) / C_int2 = 62.5 mV.
+* tapmid sits 21 units above vrefn (0.978 V), at the common-mode level of node 2, and the
+* other taps 2 units either side, so th = 1/8 of (vrefp - vrefn) = 62.5 mV against
+* C_u2 (vrefp - vrefn) / C_int2 = 62.5 mV. The thresholds shrink by a third when node 2
+* sits 90 mV above the reference pair (quant bench), so the ladder follows node 2.
 * Identical 4.8 kOhm units keep the ratio free of the contact heads and their tempco.
-* vrefp to taphi, 14 units
+* vrefp to taphi, 9 units
 XR1 vrefp r1 vssa sky130_fd_pr__res_high_po w=0.69 l=8
 XR2 r1 r2 vssa sky130_fd_pr__res_high_po w=0.69 l=8
 XR3 r2 r3 vssa sky130_fd_pr__res_high_po w=0.69 l=8
@@ -15,20 +17,20 @@ XR5 r4 r5 vssa sky130_fd_pr__res_high_po w=0.69 l=8
 XR6 r5 r6 vssa sky130_fd_pr__res_high_po w=0.69 l=8
 XR7 r6 r7 vssa sky130_fd_pr__res_high_po w=0.69 l=8
 XR8 r7 r8 vssa sky130_fd_pr__res_high_po w=0.69 l=8
-XR9 r8 r9 vssa sky130_fd_pr__res_high_po w=0.69 l=8
-XR10 r9 r10 vssa sky130_fd_pr__res_high_po w=0.69 l=8
-XR11 r10 r11 vssa sky130_fd_pr__res_high_po w=0.69 l=8
-XR12 r11 r12 vssa sky130_fd_pr__res_high_po w=0.69 l=8
-XR13 r12 r13 vssa sky130_fd_pr__res_high_po w=0.69 l=8
-XR14 r13 taphi vssa sky130_fd_pr__res_high_po w=0.69 l=8
+XR9 r8 taphi vssa sky130_fd_pr__res_high_po w=0.69 l=8
 * taphi to tapmid, 2 units
-XR15 taphi r15 vssa sky130_fd_pr__res_high_po w=0.69 l=8
-XR16 r15 tapmid vssa sky130_fd_pr__res_high_po w=0.69 l=8
+XR10 taphi r10 vssa sky130_fd_pr__res_high_po w=0.69 l=8
+XR11 r10 tapmid vssa sky130_fd_pr__res_high_po w=0.69 l=8
 * tapmid to taplo, 2 units
-XR17 tapmid r17 vssa sky130_fd_pr__res_high_po w=0.69 l=8
-XR18 r17 taplo vssa sky130_fd_pr__res_high_po w=0.69 l=8
-* taplo to vrefn, 14 units
-XR19 taplo r19 vssa sky130_fd_pr__res_high_po w=0.69 l=8
+XR12 tapmid r12 vssa sky130_fd_pr__res_high_po w=0.69 l=8
+XR13 r12 taplo vssa sky130_fd_pr__res_high_po w=0.69 l=8
+* taplo to vrefn, 19 units
+XR14 taplo r14 vssa sky130_fd_pr__res_high_po w=0.69 l=8
+XR15 r14 r15 vssa sky130_fd_pr__res_high_po w=0.69 l=8
+XR16 r15 r16 vssa sky130_fd_pr__res_high_po w=0.69 l=8
+XR17 r16 r17 vssa sky130_fd_pr__res_high_po w=0.69 l=8
+XR18 r17 r18 vssa sky130_fd_pr__res_high_po w=0.69 l=8
+XR19 r18 r19 vssa sky130_fd_pr__res_high_po w=0.69 l=8
 XR20 r19 r20 vssa sky130_fd_pr__res_high_po w=0.69 l=8
 XR21 r20 r21 vssa sky130_fd_pr__res_high_po w=0.69 l=8
 XR22 r21 r22 vssa sky130_fd_pr__res_high_po w=0.69 l=8

@@ -97,3 +97,131 @@ is not in the project yet and the item stands in ``signoff/pending``.
      - minor
      - Reworded as a bounded quantization error. No figure changes.
      - None needed.
+
+First-cut review
+----------------
+
+The first cut was reviewed by reading its netlists, benches and waveforms at tt and
+ss_cold, by repeating convert_typ at tt, and by timing a channel run with the kit-cell
+drivers and with ideal drivers in their place. A further reading of the revised plan
+found R18 to R22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 22 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Input and join switches did not conduct at low supply
+     - At ss_cold the plates sit near 1 V, where neither the pfet_01v8 nor the lvt
+       nfet conducted, so the + plate ended track 75 mV above its input and the gain
+       error was -43 %.
+     - serious
+     - Each track switch and the join switch is one lvt nfet with its own bootstrap,
+       so its gate sits at the input plus about vdda during the phase.
+     - ``integrator1`` prints plate_error_mv, the differential plate voltage at the
+       end of track against the differential input, at every corner; ``make crossed``.
+   * - R11
+     - P refill out of headroom at low supply
+     - vcasp fell to 60 mV at ss_cold, the P cascode had no drive and the refill fell
+       33 fC short.
+     - serious
+     - P transfer device, P cascode and their replicas on pfet_01v8_lvt, and the P
+       bucket level 0.39 V below vdda.
+     - ``integrator1`` prints vcasp_v and p_margin_mv with the node at vcm + 0.14 V
+       at every corner; ``make crossed`` at sf and fs.
+   * - R12
+     - Refill transfer incomplete
+     - The P bucket ended sense 20 mV above its spill level with 6 uA flowing, so its
+       charge followed the cascode's current (offset, corner spread of the excess).
+     - serious
+     - A stronger sense path (P cascode W = 160 um, sense switch W = 12 um) with the
+       direct spill kept, and a stronger refill plate driver.
+     - ``integrator1`` prints the end levels of spill and sense and the end current of
+       each transfer device at every corner; ``offset1`` over 30 seeds (``make mc``).
+       The 5 mV goal is not met yet (signoff/pending).
+   * - R13
+     - Common-mode trims out of range
+     - At ff_hot both trims fired in 96 to 98 % of the cycles, and node 2 reached
+       1.44 V in a fine conversion.
+     - serious
+     - Refill and trim of each stage sized over the corners for a duty between 10 and
+       90 %; stage 2 gets a two-sided trim where one refill cannot span corners and
+       mismatch.
+     - ``integrator1`` and ``integrator2`` print the excess and the trim at every
+       corner; the channel decks print trim duties; ``make mc`` holds the common mode
+       over 10 seeds a corner.
+   * - R14
+     - Simulation cost
+     - The kit-cell drivers were 406 of 670 devices and 65 % of a channel run, and CI
+       took 67 minutes on 8 cores.
+     - serious
+     - Hand-written inverter chains, one device per polarity and stage, with junction
+       areas; block benches sized to their figure's precision.
+     - ``convert_typ`` at tt took 1 min 14 s against 3 min 47 s with the kit cells; the
+       CI wall time is recorded in the README.
+   * - R15
+     - Loss above its row at ff_hot
+     - loss1 gave 0.068 % a cycle at ff_hot and 85 C while node 1's common mode fell
+       from 0.92 to 0.70 V under a fixed trim pattern.
+     - moderate
+     - loss1 fires the trim from the common-mode latch as the controller does and runs
+       32 cycles. A probe of every branch on the node put the loss in the two cascode
+       paths, and a stronger P cascode cut the P share.
+     - ``loss1`` at 85 C on every corner (row int1_loss_85c). Still missed, with three
+       attempts recorded (doc/notes/int1-loss-85c.rst).
+   * - R16
+     - No block bench for stage 2
+     - Stage 2 was seen only inside channel runs.
+     - moderate
+     - An integrator2 block bench.
+     - ``integrator2`` at every corner.
+   * - R17
+     - Repeated bench blocks
+     - The packet sweep was seven copies of one block, with the background and refill
+       off.
+     - minor
+     - A loop over the sweep points, background and refill on.
+     - ``integrator1`` prints sweep_q*_fc at every corner.
+   * - R18
+     - Node 2 did not fit its window
+     - Node 2 swung 0.37 V per half at the largest i2 in a 0.34 V window, with a 90 mV
+       trim step on top.
+     - serious
+     - C_int2 = 400 fF with the ladder at +/-62.5 mV, and the node-2 window stated.
+     - ``integrator2``; ``convert_fine`` and ``transfer`` print node-2 extremes at
+       every corner.
+   * - R19
+     - A spill through a copy of the cascode would not complete the refill
+     - Spill and sense start from different excursions, so their tails end at levels
+       that still depend on the path's current.
+     - serious
+     - The criterion is on the transfer device: spill and sense end in its own tail.
+     - ``integrator1`` prints n_end_ua and p_end_ua at every corner.
+   * - R20
+     - P cascode without margin at node 1's peak
+     - With a replica-biased cascode a lower threshold alone does not raise the top of
+       the window.
+     - serious
+     - pfet_01v8_lvt with the P bucket level lowered, margins taken with the node at
+       vcm + 0.14 V.
+     - ``integrator1`` prints p_margin_mv at every corner.
+   * - R21
+     - CI budget stated in wall time only
+     - A long process could pass a run's time-out on a smaller machine.
+     - serious
+     - A budget of 240 core-minutes and no process over 15 minutes here.
+     - The whole ``.ci/run`` is timed and recorded in the README.
+   * - R22
+     - Process crossings as configuration corners
+     - A corner added to the sign-off runs every row there, about 40 core-minutes of
+       channel runs each.
+     - moderate
+     - Process and passive crossings stay in ``make crossed`` (sweeps/crossed.toml),
+       recorded in doc/crossed.rst, with misses listed in signoff/pending.
+     - doc/crossed.rst

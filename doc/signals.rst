@@ -16,8 +16,10 @@ vssa      0 V            analog ground, also the substrate
 vdig      1.62 to 1.98 V drivers and controller ({vdig} in the benches)
 vrefp     1.15 V         upper reference, from the bench
 vrefn     0.65 V         lower reference, from the bench
-vcm       0.9 V          input common mode, clamp level, preset level and
-                         common-mode target of both integrating nodes
+vcm       0.9 V          input common mode, v_f clamp level of both stages,
+                         preset level and common-mode target of node 1
+vcm2      0.978 V        preset level and common-mode target of node 2, made
+                         in galmo_channel from vrefp and vrefn
 ibias     2 uA           bench current into galmo_bias
 ========  =============  ==================================================
 
@@ -76,7 +78,23 @@ and never reaches the follower. All other phase signals are common to both stage
 DAC and trim units are stepped by their own enables (``dac1p[2:0]``, ``dac1n[2:0]``,
 ``trim1``, and the same for stage 2), which the controller raises for ticks 8 to 15 of
 a cycle. A stepped unit has its lower plate moved from vrefp to vrefn (N side) for
-that time. Units of the + half step for 3 - t and units of the - half for t in stage 1.
+that time.
+
+Stage 2 trims its common mode both ways. ``trim2`` steps an N trim unit on f_g of both
+halves, which drains charge from node 2, and ``trim2_up`` steps a P trim unit on the
+refill node of both halves, whose plate moves from vrefn to vrefp and adds charge.
+The controller raises ``trim2`` in a cycle whose common-mode latch read (tick 3) found
+node 2 above vcm2 and ``trim2_up`` in the others, so exactly one of them is high in
+ticks 8 to 15 of every cycle from cycle 1 while running. Stage 1 has its N trim
+``trim1`` alone, raised when node 1 was read above vcm.
+
+==========  =======================================================================
+Enable      Unit and condition
+==========  =======================================================================
+trim1       N trim of stage 1, node 1 read above vcm, cycles 1 to P
+trim2       N trim of stage 2, node 2 read above vcm2, cycles 1 to P
+trim2_up    P trim of stage 2, node 2 read below vcm2, cycles 1 to P
+==========  ======================================================================= Units of the + half step for 3 - t and units of the - half for t in stage 1.
 Stage 2 is the other way round, because the follower path does not invert. In cycle 1
 and while idle, both stages step two units on each half.
 

@@ -4,12 +4,15 @@
 # Rows 0 to 4 of the core are written here. Rows 5 to 9 are their point mirror with the
 # sides exchanged, so every unit of the + side has its twin of the - side at the mirrored
 # slot. A ring of dummies surrounds the core. "--" is a spare slot, drawn as a dummy.
+# C1 and C2 of a half sit together in rows 3 to 6 next to their own trunks, because v_f
+# floats and every fF on it is lost from the sampling capacitance. The units of the
+# common charge (DAC, background, refill, trim) hold the middle columns.
 set array_plan {
-    {CI+ CI- CI+ CI- CI+ CI- CI+ CI- CI+ CI-}
-    {CR+ CR- CR+ CR- CF+ CF- CR+ CR- CR+ CF-}
-    {C1+ C2- C1+ C2- C1+ C2- C1+ C2- C1+ C2-}
-    {CI+ CI- CY+ --  --  --  C1+ CI- CY- CI+}
-    {C2+ U0+ UB+ U1+ UB- UB+ U2- UB- UT+ C1-}
+    {CI+ CI+ CI+ CR+ CR- CR+ CR- CI- CI- CI-}
+    {CI+ CI+ CI+ UB+ CF+ CF- UB- CI- CI- CI-}
+    {CY+ CI+ --  U0+ UB- UB+ U1- CR+ --  CY-}
+    {C1+ C2+ C1+ CR- U2+ UT- CR+ C1- C2- C1-}
+    {C2+ C1+ C2+ --  CR+ CF- C1- C2- C1- C2-}
 }
 
 # MIM roles: the instances on the + side and on the - side
@@ -33,11 +36,12 @@ set mim_roles {
 # The - side is the mirror image, with XN for XP and XBN for XBP. A device with no twin
 # leaves its mirror slot empty. A device missing here goes into an extra row at the bottom.
 # Each bootstrap takes two rows, its gate drivers above and the devices on its gate below,
-# so that the boosted gate is one track between them.
+# so that the boosted gate is one track between them. The v_f clamp ends row 2, level with
+# the C1 and C2 units, so that v_f stays short.
 set device_rows {
-    {XP.XPRE XP.XMT XP.XSP XP.XSE XP.XMC XP.XRN XP.XKN}
+    {XP.XPRE XP.XMT XP.XSP XP.XSE XP.XMC XP.XRN}
     {XP.XU0N XP.XU1N XP.XU2N XP.XUBN XP.XUTN XP.XURN}
-    {XP.XU0P XP.XU1P XP.XU2P XP.XUBP XP.XUTP XP.XURP XP.XRP XP.XKP}
+    {XP.XU0P XP.XU1P XP.XU2P XP.XUBP XP.XUTP XP.XURP XP.XRP XP.XKN XP.XKP}
     {XP.XPPRE XP.XMTP XP.XPSP XP.XPSE XP.XMCP}
     {XBP.XON XBP.XOC XBP.XOF XBP.XCB XBP.XBB XBP.XXK}
     {XP.XTN XBP.XBT XBP.XXH XBP.XXL XBP.XINA XBP.XINB}
@@ -518,9 +522,31 @@ dict for {key lists} $device_channel_nets {
     }
 }
 set cap_nets [concat [dict get $banks "+ cap"] [dict get $banks "- cap"]]
+
+# An array net with a single device track on its side runs that track on to its array
+# trunk and needs no trunk of its own there. These trunks go to the outer end of the bank,
+# so that no array track crosses them on metal3.
+set direct {}
 dict for {net sides} $device_track_count {
     if {[llength $sides] == 1 && $net ni $cap_nets && $net ni $top_pins} continue
-    foreach side [lsort -unique $sides] {dict lappend banks "$side dev" $net}
+    foreach side [lsort -unique $sides] {
+        if {[llength [lsearch -all -exact $sides $side]] == 1 && $net ni $top_pins
+                && $net in [dict get $banks "$side cap"]} {
+            dict set direct "$side $net" 1
+            continue
+        }
+        dict lappend banks "$side dev" $net
+    }
+}
+foreach side {+ -} {
+    set inner {}
+    set outer {}
+    foreach net [dict get $banks "$side cap"] {
+        if {[dict exists $direct "$side $net"]} {lappend outer $net} else {lappend inner $net}
+    }
+    # v_f first, so that it takes the innermost direct trunk where the landings allow
+    set outer [concat [lsearch -all -inline $outer *_vf] [lsearch -all -inline -not $outer *_vf]]
+    dict set banks "$side cap" [concat $inner $outer]
 }
 foreach net $top_pins {
     set present 0
@@ -685,6 +711,57 @@ proc device_track {side channel net from} {
     return [dict get $device_tracks "$side $channel $offset"]
 }
 
+# Order of the direct trunks: the array tracks of a direct net cross every direct trunk
+# further in, so none may pass over the metal3 landing of such a trunk's device track.
+proc permutations {items} {
+    if {[llength $items] <= 1} {return [list $items]}
+    set result {}
+    foreach item $items {
+        foreach rest [permutations [lsearch -all -inline -exact -not $items $item]] {
+            lappend result [concat [list $item] $rest]
+        }
+    }
+    return $result
+}
+proc landing_y {side net} {
+    global device_channel_nets
+    dict for {key lists} $device_channel_nets {
+        lassign $key s channel
+        if {$s ne $side} continue
+        lassign $lists upper lower
+        if {$net in $upper} {return [device_track $side $channel $net above]}
+        if {$net in $lower} {return [device_track $side $channel $net below]}
+    }
+    error "no device track for $net on side $side"
+}
+proc landings_clear {side order} {
+    global array_tracks
+    foreach inner $order {
+        set y [landing_y $side $inner]
+        foreach outer [lrange $order [expr {[lsearch -exact $order $inner] + 1}] end] {
+            dict for {key y_track} $array_tracks {
+                if {[lindex $key 1] eq $outer && abs($y_track - $y) < 1.0} {return 0}
+            }
+        }
+    }
+    return 1
+}
+set plus_direct [lmap net [dict get $banks "+ cap"] {expr {[dict exists $direct "+ $net"] ? $net : [continue]}}]
+set found 0
+foreach order [permutations $plus_direct] {
+    set twin_order [lmap net $order {dict get $twin_nets $net}]
+    if {[landings_clear + $order] && [landings_clear - $twin_order]} {
+        set found 1
+        break
+    }
+}
+if {!$found} {error "no order of the direct trunks keeps their landings clear"}
+puts "direct trunks, outwards: $order and $twin_order"
+foreach side {+ -} list [list $order $twin_order] {
+    set inner [lmap net [dict get $banks "$side cap"] {expr {$net in $list ? [continue] : $net}}]
+    dict set banks "$side cap" [concat $inner $list]
+}
+
 # Draw the MIM array
 proc m4_via_m3 {x y} {
     paint_at m3 $x $y 0.5 0.5
@@ -825,12 +902,13 @@ dict for {key span} $track_spans {
     lassign $key - side channel net from
     set y [device_track $side $channel $net $from]
     lassign $span lo hi
-    if {$net in [dict get $banks "$side dev"]} {
-        set x [trunk_x $side dev $net]
+    set kind [expr {[dict exists $direct "$side $net"] ? "cap" : "dev"}]
+    if {$net in [dict get $banks "$side $kind"]} {
+        set x [trunk_x $side $kind $net]
         set lo [expr {min($lo, $x)}]
         set hi [expr {max($hi, $x)}]
         m2_via_m4 $x $y
-        extend_trunk "$side dev" $net $y
+        extend_trunk "$side $kind" $net $y
     }
     paint_box m2 [expr {$lo - 0.2}] [expr {$y - 0.2}] [expr {$hi + 0.2}] [expr {$y + 0.2}]
 }

@@ -27,6 +27,7 @@ module galmo_controller (
   output logic [2:0]         dac2p,
   output logic [2:0]         dac2n,
   output logic               trim2,
+  output logic               trim2_up,
   output logic signed [33:0] code,
   output logic               valid,
   output logic               busy
@@ -156,6 +157,7 @@ module galmo_controller (
       dac2n   <= 3'b000;
       trim1   <= 1'b0;
       trim2   <= 1'b0;
+      trim2_up <= 1'b0;
     end else begin
       tick    <= tick_next;
       cycle   <= cycle_next;
@@ -195,6 +197,8 @@ module galmo_controller (
 
       trim1 <= stepping && running_next && cycle_next >= 8'd1 && cm1_high;
       trim2 <= stepping && running_next && cycle_next >= 8'd1 && cm2_high;
+      // Stage 2 trims both ways, so one of its trims fires in every cycle from cycle 1.
+      trim2_up <= stepping && running_next && cycle_next >= 8'd1 && !cm2_high;
     end
   end
 

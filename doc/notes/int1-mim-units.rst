@@ -8,21 +8,23 @@ unit is one unit, so the unit size is the DAC's. The counts are:
 ================================  ==================  =====================
 Capacitor                         Units               Instances
 ================================  ==================  =====================
-C1 (v_m to v_f)                   6 a half            XC10 to XC15
-C2 (f_g to v_f)                   6 a half            XC20 to XC25
+C1 (v_f to v_m)                   6 a half            XC10 to XC15
+C2 (v_f to f_g)                   6 a half            XC20 to XC25
 DAC                               1 each, 3 a half    XU0, XU1, XU2
 Background                        4 a half            XUB0 to XUB3
 Trim                              1 a half            XUT
 Refill (stepped)                  7 a half            XCR0 to XCR6
 Fixed refill                      3 a half            XCF0 to XCF2
-C_int                             13 a half           XCI0 to XCI12
+C_int (node to vssa)              12 a half           XCI0 to XCI11
 N cascode source                  2 a half            XCY0, XCY1
 Bootstrap                         1 each, 3 a cell    XCB in XBP, XBN, XBJ
 ================================  ==================  =====================
 
-That is 45 units a half and 93 for the cell. Two capacitors are not a whole number of
-units, and each half has one of each: XC1X (w = l = 3.46 um, 26 fF) beside C1, and XCIX
-(w = l = 5.93 um, 74 fF) beside C_int.
+The top plate is named first. That is 44 units a half and 91 for the cell. Three
+capacitors are not a whole number of units, and each half has one of each, all sized
+against the extracted layout (int1-extracted-gain.rst): XC1X (w = l = 2.53 um, 14 fF)
+beside C1, XCIX (w = l = 6.25 um, 82 fF) beside C_int and XCRX (w = l = 6.4 um, 86 fF)
+beside the refill. The sizing below is that of the schematic alone, before the layout.
 
 With C1 = C2 = 6 units the DAC unit would equal a 1/6 V input step only if no input
 charge were lost. With the bootstrapped switches and the first-cut capacitors,

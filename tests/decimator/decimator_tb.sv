@@ -17,13 +17,13 @@ module decimator_tb;
 
   logic pre, clamp, track, spill, joined, sense, sense2, step, strobe, preset;
   logic [2:0] dac1p, dac1n, dac2p, dac2n;
-  logic trim1, trim2, valid, busy;
+  logic trim1, trim2, trim2_up, valid, busy;
   logic signed [33:0] code;
 
   galmo_controller dut (
     .clk, .rst_n, .start, .mode, .t, .cm1, .cm2,
     .pre, .clamp, .track, .spill, .joined, .sense, .sense2, .step, .strobe, .preset,
-    .dac1p, .dac1n, .trim1, .dac2p, .dac2n, .trim2,
+    .dac1p, .dac1n, .trim1, .dac2p, .dac2n, .trim2, .trim2_up,
     .code, .valid, .busy
   );
 
@@ -115,8 +115,14 @@ module decimator_tb;
       end
       check(trim1 == cm1_given[cycle_seen], $sformatf("trim1 in cycle %0d", cycle_seen));
       check(trim2 == cm2_given[cycle_seen], $sformatf("trim2 in cycle %0d", cycle_seen));
+      check(trim2_up == !cm2_given[cycle_seen], $sformatf("trim2_up in cycle %0d", cycle_seen));
     end
   end
+
+  // No trim outside the step or while idle
+  always @(negedge clk)
+    if (!step || !busy)
+      check(!trim1 && !trim2 && !trim2_up, "trim outside a conversion step");
 
   // One conversion
 
@@ -196,7 +202,7 @@ module decimator_tb;
     repeat (5) @(negedge clk);
     // Icarus 13 misreads $isunknown of a wide concatenation, so the XOR reduction is used.
     check(^{pre, clamp, track, spill, joined, sense, sense2, step, strobe, preset,
-            dac1p, dac1n, trim1, dac2p, dac2n, trim2, code, valid, busy} !== 1'bx,
+            dac1p, dac1n, trim1, dac2p, dac2n, trim2, trim2_up, code, valid, busy} !== 1'bx,
           "outputs unknown in reset");
     rst_n = 1'b1;
     repeat (37) @(negedge clk);
