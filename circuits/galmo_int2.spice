@@ -9,13 +9,15 @@
 * cannot sink the f_g spill step that would otherwise reach the plate.
 XTN vm track vin vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTP vm track_b vin vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* C1 = C2 = 787 fF, so that one DAC2 unit equals a 1/15 V step of node 1 through the
+* C1 = C2 = 784 fF, so that one DAC2 unit equals a 1/15 V step of node 1 through the
 * followers and the plates (dac_ratio in integrator2 at tt)
-XC1 vm vf sky130_fd_pr__cap_mim_m3_1 w=19.69 l=19.69
-XC2 fg vf sky130_fd_pr__cap_mim_m3_1 w=19.69 l=19.69
+XC1 vm vf sky130_fd_pr__cap_mim_m3_1 w=19.65 l=19.65
+XC2 fg vf sky130_fd_pr__cap_mim_m3_1 w=19.65 l=19.65
 
 * v_f clamp
-* Kept small because its junctions are the v_f parasitic that reduces Cs2
+* The clamp stays on through spill, so it sets the capacitance of f_g at the end of spill.
+* A small clamp let v_f follow f_g by an amount that moved with vdig and process, and the
+* spill level and the drain moved with it. The nfet is lvt because v_f sits near 1 V.
 XKN vf clamp vcm vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKP vf clamp_b vcm vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -44,6 +46,7 @@ XU2P pu2 dac2 vrefp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XU2N pu2 dac2 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * background unit, 350 fF (175 fC), above the 42 fC largest negative input half step
+* Pull-down as wide as in stage 1, against the same kick of the plate in sense
 XUB pub fg sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
 XUBP pub step vrefp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XUBN pub step vrefn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -60,6 +63,8 @@ XPSP xp spill_b vdp vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=1
 XPSE xp sense_b yp vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMCP node vcasp yp vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * The refill MIM is stepped up, so its plate driver takes step_b
+* XURP is wide because its n-well sits on vdda, up to 0.83 V above its source, and the plate
+* must recover from the sense kick before sense ends. At W = 2 um the refill fell with the supply.
 * Centred on the drain, so that the common-mode excess changes sign between ss_cold and
 * ff_hot and the two trims share the cycles (integrator2)
 XCR pur fgp sky130_fd_pr__cap_mim_m3_1 w=16.07 l=16.07
