@@ -5,6 +5,7 @@ CONFIG := signoff/galmo.toml
 MODE ?= fast
 VIN ?= 0.40
 CORNERS ?= tt,ss_cold,ff_hot
+JOBS ?= $(shell nproc)
 
 mode_bit = $(if $(filter fast,$(MODE)),0,$(if $(filter fine,$(MODE)),1,$(error MODE must be fast or fine)))
 
@@ -44,15 +45,15 @@ corners: all
 
 # offset over 30 seeds, then the common-mode hold of a fast conversion over 10 seeds a corner
 mc: all
-	signoff sim $(CONFIG) offset1 --corner tt --samples 30 --out build/mc/offset1
-	signoff sim sweeps/mc.toml convert_typ --corner $(CORNERS) --samples 10 --out build/mc/cm_hold
+	signoff sim $(CONFIG) offset1 --corner tt --samples 30 --out build/mc/offset1 -j $(JOBS)
+	signoff sim sweeps/mc.toml convert_typ --corner $(CORNERS) --samples 10 --out build/mc/cm_hold -j $(JOBS)
 
 # each block's shortest bench at the crossings of process, supply, temperature and passives
 CROSSED := ss_cold_1v98,ff_hot_1v62,ss_rc_low,ff_rc_high,sf_cold,fs_cold,sf_hot,fs_hot,tt_cold,tt_hot
 CROSSED_BENCHES := integrator1 integrator2 follower latch quant controller_smoke
 
 crossed: all
-	signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --out build/crossed
+	signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --out build/crossed -j $(JOBS)
 
 # drawn first integrator: the layout script, then DRC, LVS and C extraction
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

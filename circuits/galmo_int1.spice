@@ -28,15 +28,14 @@ XOF mid on_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * plate range at every supply.
 XTN vm tgate vin vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sampling pair, six units each, top plates on v_f
-* The odd 14 fF cap of C1 is sized against the extracted layout, so that a DAC unit
-* equals a 1/6 V input step there.
+* The odd 26 fF cap of C1 makes a DAC unit equal a 1/6 V input step on the schematic.
 XC10 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC11 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC12 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC13 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC14 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC15 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
-XC1X vf vm sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+XC1X vf vm sky130_fd_pr__cap_mim_m3_1 w=3.46 l=3.46
 XC20 vf fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC21 vf fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC22 vf fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
@@ -98,8 +97,7 @@ XPSP xp spill_b vdp vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=1
 * refill then ends on its transfer device and not on the cascode current.
 XPSE xp sense_b yp vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMCP node vcasp yp vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
-* The refill MIM is stepped up, so its plate driver takes step_b. The odd 86 fF cap is sized
-* against the extracted layout, where seven units left the refill below the drain.
+* The refill MIM is stepped up, so its plate driver takes step_b
 XCR0 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCR1 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCR2 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
@@ -107,7 +105,6 @@ XCR3 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCR4 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCR5 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCR6 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
-XCRX pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 * Wide, because sense kicks pur down and it must be back at vrefp by the end of sense
 XURP pur step_b vrefp vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XURN pur step_b vrefn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -122,8 +119,8 @@ XCF2 vssa fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 * there. Off, each gate sits 0.9 V beyond its source, so the leakage stays that of a junction.
 XRN node preset vcm vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRP node preset_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Twelve units and an odd 82 fF cap, top plates on the node, sized against the extracted
-* layout for the stage gain
+* Thirteen units and an odd 74 fF cap, top plates on the node, sized on the schematic for
+* the stage gain
 XCI0 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI1 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI2 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
@@ -136,7 +133,8 @@ XCI8 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI9 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI10 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI11 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
-XCIX node vssa sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
+XCI12 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCIX node vssa sky130_fd_pr__cap_mim_m3_1 w=5.93 l=5.93
 .ends galmo_int1_half
 
 .subckt galmo_int1 vinp vinn node1p node1n dacp2 dacp1 dacp0 dacn2 dacn1 dacn0 trim pre pre_b

@@ -25,9 +25,8 @@ is not in the project yet and the item stands in ``signoff/pending``.
      - serious
      - A fixed-gate cascode between the bucket and the node, and a spill level vd
        equal to the bucket's level at the end of sense. The P refill has the same.
-     - ``loss1`` with clocks running, the kit-cell drivers and the real node-1 loads,
-       at 85 C on every corner (row int1_loss_85c). It runs on the schematic now. The
-       extracted run waits for the drawn core.
+     - ``loss1`` with clocks running, the switch drivers and the real node-1 loads, at
+       85 C on every corner, on the extracted first stage (row int1_loss_85c).
    * - R2
      - The common-mode loop could not hold
      - f_g saw 930 fF in spill with v_f clamped but 630 fF in sense, so every packet
@@ -36,26 +35,26 @@ is not in the project yet and the item stands in ``signoff/pending``.
      - The v_f clamp opens at the end of fill, the refill exceeds the worst drain by
        about 5 %, and a trim unit larger than the excess is fired by a latch.
      - The channel decks ``transfer``, ``convert_typ`` and ``convert_fine`` print node
-       CM extremes, sampled after every sense, and the trim duty at each corner. The
-       128-cycle run over mismatch seeds is pending.
+       CM extremes, sampled after every sense, and the trim duty at each corner.
+       ``make mc`` runs a fast conversion over 10 seeds at each corner and records the
+       trim duties and node CM in doc/mismatch.rst.
    * - R3
      - Stage-2 common mode followed node 1's common mode
      - Each mV of node-1 CM error moved node 2 by 1.6 mV per cycle.
      - serious
      - The two sampling plates of a stage are joined in collect and sense, so only
        the differential half step is delivered.
-     - Channel decks print node-2 CM extremes. The run with node-1 CM forced to
-       +/-30 mV is pending.
+     - Channel decks print node-2 CM extremes. ``integrator2`` with node 1 held 30 mV
+       below and above vcm (``--at node1_cm=0.87,0.93``) moved stage 2's common-mode
+       excess by 0.13 fC against trims of 22 and 25 fC (doc/mismatch.rst).
    * - R4
      - Packet-size error of the threshold cancellation
      - Weak-inversion tails made a 15 fC half packet deliver 25 % less.
      - serious
      - A background unit keeps every half packet above about 130 fC, and f_g has the
        same capacitance in spill and sense.
-     - ``integrator1`` prints delivered minus nominal charge over a packet sweep. The
-       sweep is taken with the background and refill off, so the node falls by up to
-       0.2 V and its larger points are confounded. A sweep above the background is
-       pending.
+     - ``integrator1`` prints delivered minus nominal charge over a packet sweep above
+       the background, with the refill on, at every corner.
    * - R5
      - No channel-gain budget
      - The v_f parasitic enters the channel gain one for one, against a
@@ -63,9 +62,8 @@ is not in the project yet and the item stands in ``signoff/pending``.
      - serious
      - Channel gain error budget of 0.35 % at tt, with the DAC unit sized against the
        input branch.
-     - ``integrator1`` prints the ratio of one DAC unit to a 1/6 V input step, and
-       ``convert_typ`` runs on the schematic with wire loads. The extracted run waits
-       for the drawn core.
+     - ``integrator1`` prints the ratio of one DAC unit to a 1/6 V input step (1.0002 at
+       tt on the extracted stage), and ``convert_typ`` runs on the extracted stage.
    * - R6
      - Input network floating in sense
      - With v_m floating alone, the transfer device restored f_g while taking 55 % of

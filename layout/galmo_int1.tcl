@@ -10,7 +10,7 @@
 set array_plan {
     {CI+ CI+ CI+ CR+ CR- CR+ CR- CI- CI- CI-}
     {CI+ CI+ CI+ UB+ CF+ CF- UB- CI- CI- CI-}
-    {CY+ CI+ --  U0+ UB- UB+ U1- CR+ --  CY-}
+    {CY+ CI+ --  U0+ UB- UB+ U1- --  --  CY-}
     {C1+ C2+ C1+ CR- U2+ UT- CR+ C1- C2- C1-}
     {C2+ C1+ C2+ --  CR+ CF- C1- C2- C1- C2-}
 }

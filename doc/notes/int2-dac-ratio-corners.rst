@@ -20,3 +20,7 @@ the input path is only 1 % below, so the DAC charge that reaches node 2 falls re
 the input charge. We have not found the mechanism yet. With the channel's sensitivity of
 -0.16 % of gain per 1 % in this path, the 4 % at ff_hot is worth about 0.7 % of gain in a
 fast conversion, so it should be traced before the corner rows of the transfer are judged.
+
+C1 and C2 are now 784 fF, after the stage-2 changes for the crossed corners, and the ratio
+at tt is 0.991 (build/cross/s4). It still falls to 0.96 at ff_hot and at the crossings with
+res and cap low (int2-np-crossings.rst), so the mechanism is still open.

@@ -95,3 +95,11 @@ cycle 2 and 1.137 V after it.
 In the channel the excess is larger than in integrator2 at ff_hot. The first sizing (refill
 572 fF) gave d = 0.70 in integrator2 but a trim2_duty of 0.80 in the conversion
 (build/cm/i2_ff2, typ_ff_dev), which is why the refill came down by another 9 fF.
+
+Later sizes
+-----------
+
+The crossed corners then led to a stronger v_f clamp and refill plate driver in stage 2
+(int2-supply-crossing.rst), and the refill came down to 526 fF and C1 and C2 to 784 fF.
+The figures above are those of the 563 fF refill. integrator2 with the final sizes is in
+int2-supply-crossing.rst and int2-np-crossings.rst.
