@@ -46,7 +46,7 @@ is not in the project yet and the item stands in ``signoff/pending``.
        the differential half step is delivered.
      - Channel decks print node-2 CM extremes. ``integrator2`` with node 1 held 30 mV
        below and above vcm (``--at node1_cm=0.87,0.93``) moved stage 2's common-mode
-       excess by 0.13 fC against trims of 22 and 25 fC (doc/mismatch.rst).
+       excess by 0.13 fC against trims of 22 and 26 fC (doc/mismatch.rst).
    * - R4
      - Packet-size error of the threshold cancellation
      - Weak-inversion tails made a 15 fC half packet deliver 25 % less.

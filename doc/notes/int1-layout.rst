@@ -150,6 +150,17 @@ from its bottom plate to the substrate), the rest is the tracks and trunks. The 
 switch sits on the + side, so vmn crosses to it, and vmp gets a trunk of the same length
 on the - side. int1-extracted-gain.rst gives the stage figures on this layout.
 
+Current sizes
+-------------
+
+The figures above are those of the stage sized against this extraction (12 C_int units,
+an 86 fF refill trim). That layout put a systematic offset into the channel
+(int1-extracted-offset.rst), so the schematic went back to the sizes that meet the rows
+on the schematic (13 C_int units, no refill trim), and the script draws those. The
+refill row of the array plan lost one slot for it. ``make core`` on them passes DRC and
+LVS with an area of 95,570 um2, and the gain row of signoff/int1.toml reads -4.6 % at
+tt, -5.1 % at ss_cold and -6.4 % at ff_hot on the extraction (build/signoff/int1).
+
 Extending it
 ------------
 
