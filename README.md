@@ -120,7 +120,7 @@ A fast conversion takes about 1.5 to 3 minutes of one thread and a fine one abou
 offset1 over 30 fixed-seed samples and the common-mode hold of a fast conversion over 10 seeds
 at each corner (sweeps/mc.toml). `make crossed` runs each block's shortest bench at the crossed
 corners of sweeps/crossed.toml. `make core` draws and checks the first stage. The results of
-the last two are kept in doc/crossed.rst and doc/mismatch.rst. The blocks' own
+`make mc` and `make crossed` are kept in doc/mismatch.rst and doc/crossed.rst. The blocks' own
 characterisation decks run one at a time, for example `signoff sim signoff/galmo.toml latch
 --corner tt` (also integrator2, quant, follower and controller_smoke).
 
