@@ -18,7 +18,7 @@ all: rtl core-gds
 
 rtl: $(COSIM)
 
-# Every bench simulates the drawn first integrator, extracted from this GDS
+# The drawn first integrator, judged on its extraction by signoff/int1.toml
 INT1_GDS := build/core/galmo_int1.gds
 core-gds: $(INT1_GDS)
 
