@@ -41,6 +41,19 @@ let analog_power = -(v(vdda)*i(vdda) + 1.15*i(vrefp) + 0.65*i(vrefn) + 0.9*i(vcm
 meas tran analog_w avg analog_power from=conversion_start to=conversion_end
 let analog_uw = analog_w*1e6
 echo "analog_uw = $&analog_uw"
+* its parts: vdda (bias, followers, latches, drivers), the two references and vcm
+let vdda_power = -v(vdda)*i(vdda)
+let ref_power = -(1.15*i(vrefp) + 0.65*i(vrefn))
+let vcm_power = -0.9*i(vcm)
+meas tran vdda_w avg vdda_power from=conversion_start to=conversion_end
+meas tran ref_w avg ref_power from=conversion_start to=conversion_end
+meas tran vcm_w avg vcm_power from=conversion_start to=conversion_end
+let vdda_uw = vdda_w*1e6
+let ref_uw = ref_w*1e6
+let vcm_uw = vcm_w*1e6
+echo "vdda_uw = $&vdda_uw"
+echo "ref_uw = $&ref_uw"
+echo "vcm_uw = $&vcm_uw"
 
 * node common modes, node-2 swing and the stage-2 plate join, sampled in every cycle
 * Node 2 dips by about 0.1 V while the latches fire, so continuous extremes would only

@@ -13,7 +13,10 @@ XM2 vpb vpb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 XC1 vpb vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * N levels
-* The string sets the f_g level (nfg, 0.36 V) and the bucket level (nd, 0.63 V) from vssa.
+* The string sets the f_g level (nfg, 0.30 V) and the bucket level (nd, 0.57 V) from vssa.
+* Every N bucket fills from vssa to about this level in each cycle, through vd from vdda,
+* so the level sets most of the analog power; 0.30 V leaves f_g 45 mV above vssa at its
+* lowest at ff_hot.
 * The 0.27 V between them keeps MT saturated at the end of sense, so that the node does not
 * reach the end level of f_g through the drain of MT.
 * Each replica runs at the current density of its device at the end of spill and sense.
@@ -22,7 +25,7 @@ XM4 vcas vcas nd vssa sky130_fd_pr__nfet_01v8 w=7.6 l=2 ad=2.2 as=2.2 pd=15.78 p
 XR1 nd nfg vssa sky130_fd_pr__res_high_po w=1 l=1015
 XM5 vg vpb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM6 vg vg nfg vssa sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XR2 nfg vssa vssa sky130_fd_pr__res_high_po w=1 l=688
+XR2 nfg vssa vssa sky130_fd_pr__res_high_po w=1 l=570
 XC2 vssa vcas sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XC3 vssa vg sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
@@ -30,7 +33,9 @@ XC3 vssa vg sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * The follower copies the cascode replica, so vd lands on nd. It sources the spill pulses
 * of four halves, and the MIM carries their fast part.
 XM7 vdda vcas vd vssa sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XM8 vd vnb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The spills draw about 24 uA on average through XM7, so its own tail only holds it on
+* between them: 0.5 uA, a quarter of the master.
+XM8 vd vnb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XC4 vssa vd sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 
 * P levels
@@ -50,6 +55,7 @@ XC6 vssa vcasp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * The spills of four halves pump about 8 uA into vdp, so the follower is wide enough to
 * carry that at the replica's current density.
 XM13 vssa vcasp vdp vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XM14 vdp vpb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The spills keep XM13 on, so its pull-up carries only about 0.5 uA.
+XM14 vdp vpb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC7 vssa vdp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 .ends galmo_bias

@@ -27,15 +27,16 @@ XOF mid on_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * The gate comes from a bootstrap, so the switch keeps a constant overdrive over the
 * plate range at every supply.
 XTN vm tgate vin vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* sampling pair, six units each, top plates on v_f
-* The odd 26 fF cap of C1 makes a DAC unit equal a 1/6 V input step on the schematic.
+* sampling pair, top plates on v_f
+* C1 is five units and an odd 102 fF cap, sized on the extracted core so that the channel's
+* conversion gain is right at tt; its v_f wiring adds about 60 fF to C2, 50 fF to C1 and
+* 40 fF to ground.
 XC10 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC11 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC12 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC13 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC14 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
-XC15 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
-XC1X vf vm sky130_fd_pr__cap_mim_m3_1 w=3.46 l=3.46
+XC1X vf vm sky130_fd_pr__cap_mim_m3_1 w=6.97 l=6.97
 XC20 vf fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC21 vf fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC22 vf fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
@@ -104,7 +105,10 @@ XCR2 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCR3 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCR4 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCR5 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
-XCR6 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+* Two odd caps, 82 and 10 fF, keep the CM excess of the extracted core between a quarter
+* and three quarters of a trim step at every corner
+XCR6 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+XCR7 pur fgp sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 * Wide, because sense kicks pur down and it must be back at vrefp by the end of sense
 XURP pur step_b vrefp vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XURN pur step_b vrefn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -119,8 +123,8 @@ XCF2 vssa fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 * there. Off, each gate sits 0.9 V beyond its source, so the leakage stays that of a junction.
 XRN node preset vcm vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRP node preset_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Thirteen units and an odd 74 fF cap, top plates on the node, sized on the schematic for
-* the stage gain
+* Twelve units and an odd 42 fF cap, top plates on the node, sized on the extracted core
+* for the stage gain: its wiring adds about 240 fF to the node
 XCI0 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI1 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI2 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
@@ -133,8 +137,7 @@ XCI8 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI9 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI10 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI11 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
-XCI12 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
-XCIX node vssa sky130_fd_pr__cap_mim_m3_1 w=5.93 l=5.93
+XCIX node vssa sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 .ends galmo_int1_half
 
 .subckt galmo_int1 vinp vinn node1p node1n dacp2 dacp1 dacp0 dacn2 dacn1 dacn0 trim pre pre_b
@@ -151,8 +154,11 @@ XN vinn vmn node1n dacn2 dacn1 dacn0 trim pre pre_b clamp clamp_b tgaten spill s
 XBP tgatep vinp vinp track track_b join vdda vssa galmo_int1_boot
 XBN tgaten vinn vinn track track_b join vdda vssa galmo_int1_boot
 
-* plate join, its bootstrap recharged during track
-* The bootstrap reaches both plates, so it loads them alike.
-XBJ jgate vmp vmn join join_b track vdda vssa galmo_int1_boot
-XJN vmp jgate vmn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* plate join, in two halves, each with its bootstrap recharged during track
+* The core draws one half with each side, turned by 180 degrees, so the two plates see the
+* same join switch and bootstrap wiring. Each bootstrap reaches both plates.
+XBJA jgatea vmp vmn join join_b track vdda vssa galmo_int1_boot
+XJNA vmp jgatea vmn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBJB jgateb vmn vmp join join_b track vdda vssa galmo_int1_boot
+XJNB vmn jgateb vmp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends galmo_int1
