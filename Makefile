@@ -18,7 +18,7 @@ all: rtl core-gds
 
 rtl: $(COSIM)
 
-# The drawn first integrator, judged on its extraction by signoff/int1.toml
+# The drawn first integrator; the benches of both configurations simulate its extraction
 INT1_GDS := build/core/galmo_int1.gds
 core-gds: $(INT1_GDS)
 

@@ -4,9 +4,13 @@ Crossed corners
 The sign-off corners put slow process with cold and low supply, and fast process with hot
 and high supply. ``make crossed`` runs each block's shortest bench once at the crossings
 that the supply and temperature ranges allow, from sweeps/crossed.toml, which includes the
-sign-off configuration and adds ten corners. CI does not run it. Every figure below is from
-the schematic, in the run ``make crossed`` of this revision (build/crossed, the same
-circuits as the clean-clone sign-off run of the README).
+sign-off configuration and adds ten corners. CI does not run it. The configuration holds
+galmo_int1's layout key, so integrator1 simulates the extracted first stage; the other
+benches do not include it. The figures below are from two runs of this revision:
+``make crossed`` (build/crossed) for integrator2, follower, latch, quant and
+controller_smoke, and integrator1 again after the bootstrap change that run called for
+(``signoff sim sweeps/crossed.toml integrator1 --corner`` the ten corners,
+build/crossed_int1).
 
 ======================  =======  ======  ======  =========  =================================
 Corner                  Process  Supply  Temp.   Res, cap   Why
@@ -30,14 +34,15 @@ that say what the block must still do. The table gives the worst of the ten cros
 =================  ==================================  ===============  ==========  ==============  ========
 Bench              Figure                              Limit            Worst       Where           Status
 =================  ==================================  ===============  ==========  ==============  ========
-integrator1        gain_error_pct (row int1_gain_      -2 to 2 %        -2.04 %     ff_hot_1v62     missed
-                   error)
-integrator1        plate_error_mv                      at most 0.1 mV   0.0020 mV   fs_cold         met
-integrator1        p_margin_mv                         at least 0       47.4 mV     ff_hot_1v62     met
-integrator1        cm_excess_fc, against a 50 fC trim  5 to 45 fC       14.7 fC     ss_cold_1v98    met
-integrator2        trim_duty                           0.1 to 0.9       0.70        tt_cold         met
-integrator2        node2_cm_min                        at least 0.78 V  0.929 V     fs_hot          met
-integrator2        node2_cm_max                        at most 1.15 V   0.996 V     fs_cold         met
+integrator1        gain_error_pct (row int1_gain_      -2 to 2 %        +2.76 %     ss_cold_1v98    missed
+                   error), extracted
+integrator1        plate_error_mv, extracted           at most 0.1 mV   0.022 mV    ss_rc_low       met
+integrator1        p_margin_mv, extracted              at least 0       51.4 mV     ff_hot_1v62     met
+integrator1        cm_excess_fc, extracted, against    5 to 45 fC       41.4 fC     sf_cold         met
+                   a 57 fC trim
+integrator2        trim_duty                           0.1 to 0.9       0.72        tt_cold         met
+integrator2        node2_cm_min                        at least 0.78 V  0.938 V     fs_hot          met
+integrator2        node2_cm_max                        at most 1.15 V   1.003 V     fs_cold         met
 follower           follower_settle_pct                 at most 0.1 %    0.108 %     ff_rc_high      missed
 latch              latch_delay_ns                      at most 5 ns     1.61 ns     ss_rc_low       met
 quant              quant_th_err_mv                     -3 to 3 mV       0.000 mV    sf_hot          met
@@ -46,20 +51,21 @@ controller_smoke   skew_max_ns                         at most 0.2 ns   0.022 ns
 
 The gain of both stages at each crossing:
 
-==============  ===================  ==================  ===================
-Corner          integrator1 gain     integrator2 gain    integrator2 duty
-==============  ===================  ==================  ===================
-ss_cold_1v98    +0.39 %              +1.76 %             0.55
-ff_hot_1v62     -2.04 %              -3.67 %             0.61
-ss_rc_low       -1.44 %              -3.29 %             0.59
-ff_rc_high      +0.72 %              +0.82 %             0.62
-sf_cold         +0.31 %              +1.24 %             0.54
-fs_cold         -0.34 %              -0.63 %             0.67
-sf_hot          -0.67 %              -0.22 %             0.55
-fs_hot          -0.30 %              -0.92 %             0.49
-tt_cold         +1.06 %              +1.29 %             0.70
-tt_hot          -0.80 %              -1.24 %             0.57
-==============  ===================  ==================  ===================
+==============  =====================  ==================  ===================
+Corner          integrator1 gain,      integrator2 gain    integrator2 duty
+                extracted
+==============  =====================  ==================  ===================
+ss_cold_1v98    +2.76 %                +3.35 %             0.59
+ff_hot_1v62     -2.57 %                -3.82 %             0.65
+ss_rc_low       -1.70 %                -3.59 %             0.68
+ff_rc_high      +2.55 %                +2.04 %             0.65
+sf_cold         +0.66 %                +1.07 %             0.61
+fs_cold         +0.64 %                -0.62 %             0.72
+sf_hot          -0.19 %                -0.10 %             0.59
+fs_hot          +0.31 %                -0.32 %             0.53
+tt_cold         +1.76 %                +1.41 %             0.72
+tt_hot          -0.30 %                -1.08 %             0.60
+==============  =====================  ==================  ===================
 
 The quantizer's threshold error is taken from the ladder's own
 taps, so it shows the ratio only and reads zero; resistor mismatch is not in it.
@@ -73,12 +79,19 @@ a gain error of -68 % and a common-mode excess of -40 fC, short of its refill at
 driver caused all three, and both were mended (int2-supply-crossing.rst,
 int2-np-crossings.rst). The figures above are after that change.
 
+In this revision's ``make crossed`` both bootstraps of the extracted first stage stayed off
+at fs_cold and ss_rc_low (plate error 83 mV, gain -100 %), because their x pull-down was no
+stronger than its pull-up; it was made so, and every crossing then tracks
+(notes/int1-bootstrap-trunks.rst). The integrator1 figures above are after that change.
+
 Two misses remain, listed in signoff/pending:
 
-- First-stage gain at ff_hot_1v62, -2.04 % against 2 %. The DAC ratio reads 0.988 there,
-  and stage 2 loses gain at the same corners with res and cap low (ff_hot_1v62, ss_rc_low),
-  where its DAC ratio falls to 0.96 (int2-dac-ratio-corners.rst). The mechanism is not
-  found.
+- First-stage gain at three crossings on the extraction: +2.76 % at ss_cold_1v98, -2.57 %
+  at ff_hot_1v62 and +2.55 % at ff_rc_high, against 2 %. The extracted wiring does not
+  follow the MIM corner, which widens the spread of the stage over corners
+  (notes/int1-extracted-gain.rst); on the schematic of the previous revision the worst
+  crossing read -2.04 %. Stage 2 spans -3.82 to +3.35 % at the same crossings, where its
+  DAC ratio moves from 0.96 to 1.04 (int2-dac-ratio-corners.rst); its gain has no row.
 - Follower settling at ff_rc_high, 0.108 % against 0.1 %. Tails of 5 uA settle to 0.047 %
   there, but they put analog power at tt over its row, so the follower stays at 4.5 uA
   (follower-crossed-settling.rst). The error is the same in every cycle, so it enters the

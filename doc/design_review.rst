@@ -62,8 +62,9 @@ is not in the project yet and the item stands in ``signoff/pending``.
      - serious
      - Channel gain error budget of 0.35 % at tt, with the DAC unit sized against the
        input branch.
-     - ``integrator1`` prints the ratio of one DAC unit to a 1/6 V input step (1.0002 at
-       tt on the extracted stage), and ``convert_typ`` runs on the extracted stage.
+     - ``integrator1`` prints the ratio of one DAC unit to a 1/6 V input step (0.988 at
+       tt on the extracted stage, where C1 is sized for the channel's conversion gain,
+       notes/int1-extracted-gain.rst), and ``convert_typ`` runs on the extracted stage.
    * - R6
      - Input network floating in sense
      - With v_m floating alone, the transfer device restored f_g while taking 55 % of
@@ -223,3 +224,62 @@ found R18 to R22.
      - Process and passive crossings stay in ``make crossed`` (sweeps/crossed.toml),
        recorded in doc/crossed.rst, with misses listed in signoff/pending.
      - doc/crossed.rst
+
+Drawn-core findings
+-------------------
+
+Faults met while the first stage was drawn point-symmetric and sized on its extraction,
+with the run that covers each. The notes under doc/notes/ give the runs that found them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 22 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Layout asymmetry between the halves
+     - The first drawn core put a systematic offset of -8.8 mV and a -4.1 % FS error
+       into the channel.
+     - serious
+     - The + side drawn once and turned by 180 degrees for the - side, the join split
+       into two halves (notes/int1-symmetric-core.rst).
+     - ``transfer`` and ``offset1`` on the extracted stage in signoff/galmo.toml.
+   * - D2
+     - Bootstrap inner nodes loaded by far trunks
+     - Both bootstraps stayed off at ss_cold, then at fs_cold and ss_rc_low (plate
+       error 83 mV, gain -100 %).
+     - serious
+     - The bootstraps' inner nets take the trunks nearest the devices, and the x
+       pull-down XXK is 2 um against a weak 0.42 um by 0.3 um XXH
+       (notes/int1-bootstrap-trunks.rst).
+     - ``integrator1`` plate_error_mv at every corner and in ``make crossed``, on the
+       extraction.
+   * - D3
+     - Unlike nets side by side along the array
+     - The input plate beside f_g and the node, and a DAC plate beside f_gp, moved the
+       gain by whole percent and gave -2.08 % FS at +0.40 V.
+     - serious
+     - One order for the array tracks and trunks, with a shield before the N plates
+       (notes/int1-dac-coupling.rst).
+     - ``convert_typ``, ``transfer`` and ``integrator1`` on the extraction.
+   * - D4
+     - Analog power over its row with the wiring of the drawn core
+     - 158.5 uW at tt against 150 uW.
+     - serious
+     - Follower tails of the bias at 0.5 uA, and the N level 60 mV lower
+       (notes/power-extracted-core.rst).
+     - ``convert_typ`` (row power_typ).
+   * - D5
+     - Wiring that does not follow the MIM corner
+     - The stage gain spans 3.1 % from ss_cold to ff_hot on the extraction against
+       1.5 % on the schematic, and the three DAC units of a half differ by up to 3.3 %.
+     - moderate
+     - C1 and C2 in the centre rows, empty tracks beside v_f and the node, C1 sized for
+       the channel's conversion gain (notes/int1-extracted-gain.rst). The DAC units are
+       left unequal (signoff/pending).
+     - ``integrator1`` and ``convert_fine`` at every corner; ``transfer`` (fast_inl).

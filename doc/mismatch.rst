@@ -2,39 +2,44 @@ Mismatch runs
 =============
 
 Mismatch is drawn by signoff from fixed seeds, one draw a sample, with every DAC, MIM and
-latch unit a separate instance so that each gets its own draw. All runs below are on the
-schematic of this revision.
+latch unit a separate instance so that each gets its own draw. The first stage is the
+drawn core, simulated from its extraction with the kit's mismatch on its devices. The first
+two sections are runs of this revision; the last two are older runs on the schematic.
 
 First-stage offset
 ------------------
 
 offset1 over its 30 seeds at tt, in the clean-clone sign-off run of the README (the same
-run as the first half of ``make mc``), gave a sigma of 1.72 mV and a mean of -0.10 mV,
-against the specification's 1.5 mV sigma. The row stays open in signoff/pending. It had
-its three recorded attempts before the refill was rebuilt (notes/int1-offset.rst), and the
-rebuild took it from 4.1 mV to 1.6 to 1.7 mV (notes/int1-offset-after-refill.rst).
+bench and seeds as the first half of ``make mc``), gave a sigma of 1.89 mV and a mean of
+-0.23 mV on the extracted first stage, against the specification's 1.5 mV sigma. The
+schematic of the previous revision gave 1.72 mV. The row stays open in signoff/pending. It
+had its three recorded attempts before the refill was rebuilt (notes/int1-offset.rst), and
+the rebuild took it from 4.1 mV to 1.6 to 1.7 mV (notes/int1-offset-after-refill.rst).
 
 Common-mode hold
 ----------------
 
 The second half of ``make mc`` runs one fast conversion of +0.40 V on each of 10 seeds at
-tt, ss_cold and ff_hot (sweeps/mc.toml, build/mc/cm_hold). Both trims must fire in 10 to
-90 % of the cycles, and node 1's common mode after sense should stay within vcm +/-25 mV.
+tt, ss_cold and ff_hot (``signoff sim sweeps/mc.toml convert_typ --samples 10``,
+build/mc/cm_hold, on this revision). Both trims must fire in 10 to 90 % of the cycles, and
+node 1's common mode after sense should stay within vcm +/-25 mV.
 
-=========  ================  ================  ==================
-Corner     trim1 duty        trim2 duty        node 1 CM (V)
-=========  ================  ================  ==================
-tt         0.49 to 0.59      0.59 to 0.65      0.856 to 0.914
-ss_cold    0.34 to 0.59      0.40 to 0.53      0.835 to 0.924
-ff_hot     0.40 to 0.49      0.49 to 0.59      0.859 to 0.907
-=========  ================  ================  ==================
+=========  ================  ================  ==================  ==================
+Corner     trim1 duty        trim2 duty        node 1 CM (V)       analog power (uW)
+=========  ================  ================  ==================  ==================
+tt         0.65 to 0.74      0.56 to 0.62      0.851 to 0.922      139.0 to 150.5
+ss_cold    0.12 to 0.52      0.46 to 0.59      0.822 to 0.923      116.0 to 131.1
+ff_hot     0.68 to 0.77      0.43 to 0.53      0.857 to 0.922      141.3 to 151.2
+=========  ================  ================  ==================  ==================
 
-Every trim duty lies well inside 10 to 90 %, so both loops hold over the corners and the
-seeds. Node 1 does not stay within +/-25 mV. It dips to 0.835 to 0.872 V in every run,
-because one trim unit moves it by 33 mV (50 fC on 1.5 pF) and the trim fires on a latch
-decision made a cycle earlier. The dip stays inside node 1's window, and the miss is listed
-in signoff/pending. The stage-2 trim fires in every cycle one way or the other
-(trim2 is the share of cycles it drains).
+Every trim duty lies inside 10 to 90 %, so both loops hold over the corners and the seeds,
+though stage 1's comes within 0.02 of the bound on one seed at ss_cold. Node 1 does not
+stay within +/-25 mV. It dips to 0.822 to 0.874 V in every run, because one trim unit moves
+it by 38 mV (57 fC on 1.5 pF) and the trim fires on a latch decision made a cycle earlier.
+The dip stays inside node 1's window, and the miss is listed in signoff/pending. The
+stage-2 trim fires in every cycle one way or the other (trim2 is the share of cycles it
+drains). Mismatch moves the analog power by up to 6 uW either way; the power row is the
+typical figure of the sign-off run, 145.4 uW.
 
 Stage 2 against node 1's common mode
 ------------------------------------

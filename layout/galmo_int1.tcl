@@ -10,9 +10,9 @@
 
 # Device rows of the + side, from the top down; the last row is next to the array.
 # Each bootstrap takes two rows, its capacitor and gate drivers above and the devices on
-# its boosted gate below, so that the gate is one track between them, and its inner
-# nodes stay at the end next to their trunks. The v_f clamp starts
-# the row next to the array and the trunk bank, so that v_f stays short.
+# its boosted gate below, so that the gate is one track between them; the capacitor and
+# the x drivers start the row, next to the bank where their trunks are. The v_f clamp
+# starts the row next to the array and the bank, so that v_f stays short.
 set device_rows {
     {XBJA.XCB XBJA.XON XBJA.XXK XBJA.XBB XBJA.XOC XBJA.XOF}
     {XJNA XBJA.XBT XBJA.XXH XBJA.XXL XBJA.XINA XBJA.XINB}

@@ -20,3 +20,14 @@ inner nodes) next to its inner edge, and each bootstrap's capacitor and x driver
 their row next to the bank. x, the bottom plate and the top plate of the track bootstrap
 extract at 20.5, 24.2 and 26.0 fF, less than in the first asymmetric layout (22, 25 and
 29 fF), and every corner tracks with a plate error of 0.06 mV or less.
+
+The bank order was not enough. ``make crossed`` on that layout found both bootstraps off
+again at fs_cold and at ss_rc_low (plate error 83 mV, gain -100 %), in the same way: x at
+1.60 V and the bottom plate at 0.67 V 5 ns into track. XXK and XXH were alike (0.5 um), so
+XXK had to win on speed alone, and with 20 fF on x it did not: XXH's current charged the
+floating bottom plate, which took XXK's drive away. XXK is now 2 um wide and XXH 0.42 um
+wide and 0.3 um long, so XXK wins whatever the race. On the extraction integrator1 then
+reads a plate error of 0.018 mV at fs_cold and 0.022 mV at ss_rc_low (``signoff sim
+sweeps/crossed.toml integrator1 --corner fs_cold,ss_rc_low``), and 0.007, 0.013 and
+0.005 mV at tt, ss_cold and ff_hot (``signoff run signoff/int1.toml``), against 0.012,
+0.042 and 0.006 mV before.

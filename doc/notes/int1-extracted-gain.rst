@@ -1,56 +1,66 @@
-Stage-1 gain on the extracted layout
-====================================
+Stage-1 sizes on the extracted core
+===================================
 
-The first integrator is sized against its extracted netlist (signoff extract
-signoff/int1.toml galmo_int1), not against the schematic alone. C1 and C2 have their
-top plates on v_f, C_int has its top plates on the node, and three odd capacitors take
-up what the wiring adds. Every figure below is from integrator1 on the extracted
-galmo_int1 of the current layout, with the follower tails at 2.5 times the reference:
+The first integrator is sized against its extracted netlist (``signoff extract
+signoff/int1.toml galmo_int1``), because every bench of signoff/galmo.toml simulates that
+netlist. C1 and C2 have their top plates on v_f, C_int has its top plates on the node,
+and odd capacitors take up what the wiring adds. The figures below are integrator1 on the
+extracted core of this revision, from the clean-clone ``.ci/run`` (``signoff run
+signoff/int1.toml``):
 
-=======  ==========  =========  ===========  =========  =======  ================  =====================
-Corner   Gain error  DAC ratio  Plate error  CM excess  Trim     node1 CM          Run
-=======  ==========  =========  ===========  =========  =======  ================  =====================
-tt       +1.15 %     1.0002     0.031 mV     25.7 fC    53.4 fC  0.849 to 0.904 V  build/core2/d_tt
-ss_cold  +1.14 %     0.9963     0.110 mV     9.7 fC     53.7 fC  0.840 to 0.911 V  build/core2/d_ss_cold
-ff_hot   -0.92 %     0.9924     0.018 mV     12.4 fC    52.3 fC  0.827 to 0.903 V  build/core2/d_ff_hot
-=======  ==========  =========  ===========  =========  =======  ================  =====================
+=======  ==========  =========  ===========  =========  =======  ================
+Corner   Gain error  DAC ratio  Plate error  CM excess  Trim     node1 CM
+=======  ==========  =========  ===========  =========  =======  ================
+tt       +1.00 %     0.9877     0.012 mV     40.7 fC    57.5 fC  0.866 to 0.931 V
+ss_cold  +1.53 %     0.9807     0.042 mV     23.5 fC    57.0 fC  0.873 to 0.915 V
+ff_hot   -1.61 %     0.9758     0.006 mV     39.6 fC    57.7 fC  0.866 to 0.933 V
+=======  ==========  =========  ===========  =========  =======  ================
 
 The odd capacitors and what each one sets:
 
-========  ===================  ====================================================
-Cap       Size                 Sets
-========  ===================  ====================================================
-XC1X      w = l = 2.53 um      DAC ratio at tt, about 0.074 % per fF
-XCIX      w = l = 6.25 um      stage gain, beside twelve C_int units
-XCRX      w = l = 6.4 um       common-mode excess, beside seven refill units
-========  ===================  ====================================================
+==============  ===================  =============================================
+Cap             Size                 Sets
+==============  ===================  =============================================
+XC1X            w = l = 6.97 um      the channel's conversion gain at tt
+XCIX            w = l = 4.4 um       the stage gain, beside twelve C_int units
+XCR6, XCR7      6.2 and 2.0 um       the common-mode excess, beside six refill units
+==============  ===================  =============================================
+
+The DAC ratio is not 1
+----------------------
+
+integrator1's DAC ratio is the charge of unit 2 against a 1/6 V input step. On the
+extracted core the three DAC units of a half are not alike: run with unit 0 or unit 1
+stepped instead (a copy of the tt deck, integrator1 with np0 or np1 in place of np2),
+they read 1.021 and 1.004 against unit 2's 0.988, while on the schematic units 0 and 1
+read alike. Each unit's plate couples to its own f_g and to the other half's f_g through
+its wiring: 6.9 and 0 fF for unit 0, 5.8 and 0.7 fF for unit 1, 5.1 and 1.7 fF for unit 2
+(build/extracted/galmo_int1.spice), a spread of 3.5 fF on a 100 fF unit. C1 is therefore
+sized against the channel, not against one unit: two fast conversions of +0.40 V at tt on
+layouts alike but for C1 read +1.15 % FS at a unit-2 ratio of 0.966 and -1.14 % FS at
+1.011 (``signoff sim signoff/galmo.toml convert_typ --corner tt``), so the conversion
+error falls by 0.51 % FS for each % of that ratio, and crosses zero near 0.988.
+
+Spread over the corners
+-----------------------
+
+The kit moves the MIM by about 11 % at cap high and cap low (camimc 2.0 against 1.78
+fF/um2 at cap low), while the extracted wiring stays put. So every fF of wiring on v_f
+or on the node widens the spread of the stage over the corners, and so does a difference
+between the wiring of the input branch and of the DAC. On this layout the gain spans
+3.1 % from ss_cold to ff_hot and the DAC ratio 1.2 % from tt to ff_hot; the schematic
+spanned 1.5 % and 0.6 %. The layout keeps C1 and C2 in the centre rows, leaves an empty
+track beside v_f and beside the node (int1-layout.rst), and orders the tracks so that the
+input plate does not reach f_g or the node (int1-dac-coupling.rst). With C_int set so that
+tt and ff_hot sit either side of the row's middle, the three corners lie within
+-1.61 to +1.53 %.
 
 How we got there
 ----------------
 
-On the first layout, integrator1 gave a gain error of -14.7 % at tt, -14.1 % at ss_cold
-and -17.7 % at ff_hot, with a DAC ratio of 1.04 to 1.085 (build/core/int1_tt_ext7,
-build/core/int1_ss_cold_ext, build/core/int1_ff_hot_ext), where the schematic gave
-+0.74 % and 1.0002 at tt. C_int alone could not bring the gain back into the row,
-because the spread between ss_cold and ff_hot (3.6 %) came from wiring that does not
-follow the MIM corner. The kit moves the MIM by about 14 % either way at cap high and cap
-low, while the extracted wiring stays put, so every fF of wiring on v_f or on the node widens the
-spread.
-
-Turning the plates and regrouping the array (int1-layout.rst) cut the v_f parasitic to
-other nets from about 130 fF to 41 and 53 fF and the node's total from about 320 fF to
-265 fF. With the old counts the same row then gave -4.5 %, -5.0 % and -6.3 % with a DAC
-ratio of 0.995 at tt (build/core2/a_tt, a_ss_cold, a_ff_hot), a spread of 1.8 %.
-C_int lost one unit with XCIX grown to centre the three corners, and XC1X was then
-trimmed for the DAC ratio from a sweep of its size on the extracted netlist
-(build/core2/v1 to v3).
-
-The common-mode excess of the same runs was negative (-10.7 fC at tt, -13.9 fC at
-ss_cold, -21.5 fC at ff_hot), see int1-extracted-excess.rst. XCRX brings it back between
-zero and one trim unit at every corner.
-
-The schematic alone no longer meets these figures, because the wiring it lacks is part
-of the sizing. At tt it gives a gain error of +6.0 %, a DAC ratio of 1.010 and a
-common-mode excess of 72 fC (build/core2/s2_tt, with the follower tails at 2.25 times). signoff/galmo.toml therefore gives
-galmo_int1 its layout, so that every bench of the sign-off simulates the extracted
-core. Its integrator1 at tt says so and repeats the figures above (build/core2/galmo_tt2).
+On the first point-symmetric layout the stage read -7.1, -7.1 and -9.4 % with a DAC
+ratio of 0.955 at tt, and each later revision of the track order moved both by several
+percent (int1-dac-coupling.rst). Fourteen runs of integrator1 at the three corners on
+successive layouts and sizes, each with a fast conversion beside it at tt, set the odd
+capacitors. The plan of the array depends only on the number of units of each role, so
+the last steps resized odd units without moving any wiring.

@@ -19,7 +19,14 @@ to other nets, and the - half's v_f couples 17 fF to its own f_gp against 6 fF o
 half (int1-layout.rst). The join switch and its bootstrap sit on the + side only. We
 have not traced which coupling sets the offset.
 
-Until the layout is mirrored net for net, the channel benches simulate the schematic, and
-the schematic keeps the sizes that meet the rows there (13 C_int units, 74 fF and 26 fF
-odd caps, no refill trim). The drawn core follows the schematic, so its own row in
-signoff/int1.toml reads -4.6 % at tt on the extraction and stays open in signoff/pending.
+Until the layout was mirrored net for net, the channel benches simulated the schematic.
+
+Resolved
+--------
+
+The core is now drawn point-symmetric: the + side once, and the same shapes turned by 180
+degrees as the - side, with the join split into two halves (int1-symmetric-core.rst). A
+fast conversion of 0 V at tt on the first such layout read +0.4 mV, and the seven-point
+transfer at tt of a later one -0.09 mV at 0 V, so the channel benches now run on the
+extracted stage (galmo_int1's layout key in signoff/galmo.toml). The offset row is still
+judged over mismatch by offset1, on the extracted stage.

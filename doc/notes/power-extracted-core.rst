@@ -24,3 +24,9 @@ Two changes:
 
 The same fast conversion then drew 145.9 uW at tt (transfer, ``signoff sim
 signoff/galmo.toml transfer --corner tt``, all seven inputs between 145.8 and 146.0 uW).
+
+The lower level takes the buckets closer to vssa at their lowest. In integrator1 on the
+extraction f_g of stage 1 reaches 45 mV at ff_hot (``signoff run signoff/int1.toml``), and
+in integrator2 f_g of stage 2 reaches 9 mV there (``signoff sim signoff/galmo.toml
+integrator2 --corner ff_hot``, build/int2_corners). Both stay above vssa, so no junction
+conducts and the pre-switch stays off.

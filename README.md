@@ -31,49 +31,54 @@ the algorithm's gain of two as a doubled DAC charge.
 
 Every figure below comes from the clean-clone `.ci/run` of this revision (`signoff run
 signoff/int1.toml` and `signoff run signoff/galmo.toml`), with the controller running in d_cosim
-and the switches driven by galmo_drivers. The channel rows run on the schematic (hand-written
-SPICE with junction areas). The drawn first stage is judged on its own extraction in
-signoff/int1.toml, and its figures say extracted.
+and the switches driven by galmo_drivers. The first stage is the drawn core, simulated from its
+C-only extraction in every bench; the other blocks are hand-written SPICE with junction areas.
+signoff's tables call a row on this mix "schematic", because five of the six blocks are.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| One fast conversion of +0.40 V (conversion_typ) | within +/-0.25 % FS | -0.028 % FS | | | convert_typ |
-| Analog power (power_typ) | at most 150 uW | 148.4 uW | | | convert_typ |
-| Fast-mode INL, 7 points (fast_inl) | at most 0.1 % FS | 0.084 % FS | 0.066 % FS | 0.065 % FS | transfer |
-| One fine conversion of -0.30 V (conversion_fine) | within +/-0.5 % FS | +0.034 % FS | -0.440 % FS | -0.219 % FS | convert_fine |
-| First-stage gain error (int1_gain_error), schematic | within +/-2 % | +0.42 % | -0.10 % | -1.10 % | integrator1 |
-| First-stage gain error (int1_gain_error), extracted | within +/-2 % | -4.6 % | -5.1 % | -6.4 % | integrator1 in int1.toml |
-| First-stage offset sigma, 30 samples (int1_offset_sigma) | at most 1.5 mV | 1.72 mV | | | offset1 |
-| Node loss per cycle at 85 C (int1_loss_85c) | at most 0.05 % | 0.075 % | 0.081 % | 0.078 % | loss1 |
+| One fast conversion of +0.40 V (conversion_typ) | within +/-0.25 % FS | -0.104 % FS | | | convert_typ |
+| Analog power (power_typ) | at most 150 uW | 145.4 uW | | | convert_typ |
+| Fast-mode INL, 7 points (fast_inl) | at most 0.1 % FS | 0.057 % FS | 0.045 % FS | 0.041 % FS | transfer |
+| One fine conversion of -0.30 V (conversion_fine) | within +/-0.5 % FS | +0.161 % FS | -0.130 % FS | -0.199 % FS | convert_fine |
+| First-stage gain error (int1_gain_error), extracted | within +/-2 % | +1.00 % | +1.53 % | -1.61 % | integrator1 (both configurations) |
+| First-stage offset sigma, 30 samples (int1_offset_sigma) | at most 1.5 mV | 1.89 mV | | | offset1 |
+| Node loss per cycle at 85 C (int1_loss_85c) | at most 0.05 % | 0.081 % | 0.086 % | 0.086 % | loss1 |
 
-The channel meets its conversion, linearity and power rows at all three corners on the
-schematic. The first stage misses its loss and offset rows, and the drawn first stage misses
-its gain row on its extraction, because the schematic keeps the capacitor sizes that meet the
-rows there. A layout sized against its own extraction met the gain row (+1.15, +1.13 and
--0.92 %), but it put a systematic offset of -8.8 mV and a 2.5 % gain error into the channel
-(doc/notes/int1-extracted-offset.rst), so the channel does not run on it yet. The model, SNDR,
-DNL, controller bench and flow rows are not built yet. Every open item, with its reason, is in
+The channel meets its conversion, linearity and power rows at all three corners with the drawn
+first stage, and signoff/int1.toml signs the drawn stage off on its own (SIGNOFF PASS: DRC,
+LVS, extraction, the gain row at three corners and its planted layout fault). The first stage
+misses its loss and offset rows, each after three recorded attempts. The model, SNDR, DNL,
+controller bench and flow rows are not built yet. Every open item, with its reason, is in
 `signoff/pending`.
 
 A few more figures of the same runs, at tt unless named:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| differential plate error at the end of track | 0.0013 mV | 0.0021 mV | 0.0010 mV | integrator1 |
-| DAC unit against a 1/6 V input step | 1.0001 | 0.9808 | 0.9938 | integrator1 |
-| smallest P saturation margin, node at vcm + 0.14 V | 84 mV | 84 mV | 53 mV | integrator1 |
-| stage-1 common-mode excess and trim per cycle | 26.0, 50.4 fC | 23.6, 49.0 fC | 18.0, 49.6 fC | integrator1 |
-| N transfer, end of sense above spill level, end current | 20.1 mV, 3.5 uA | 17.5 mV, 3.3 uA | 18.7 mV, 4.2 uA | integrator1 |
-| P refill, end of sense above spill level, end current | 6.6 mV, 4.7 uA | 15.0 mV, 4.3 uA | 9.2 mV, 5.3 uA | integrator1 |
-| node 1 common mode after sense, fine conversion | 0.868 to 0.914 V | 0.866 to 0.923 V | 0.866 to 0.910 V | convert_fine |
-| node 2 common mode after sense, fine conversion | 0.940 to 1.100 V | 0.913 to 1.087 V | 0.923 to 1.101 V | convert_fine |
-| trim duty, stage 1 and stage 2 (down, up), fine conversion | 0.54; 0.64, 0.36 | 0.50; 0.50, 0.50 | 0.43; 0.55, 0.45 | convert_fine |
-| offset1 mean over 30 samples | -0.10 mV | | | offset1 |
+| differential plate error at the end of track | 0.012 mV | 0.042 mV | 0.006 mV | integrator1 |
+| DAC unit 2 against a 1/6 V input step | 0.988 | 0.981 | 0.976 | integrator1 |
+| smallest P saturation margin, node at vcm + 0.14 V | 85 mV | 87 mV | 55 mV | integrator1 |
+| stage-1 common-mode excess and trim per cycle | 40.7, 57.5 fC | 23.5, 57.0 fC | 39.6, 57.7 fC | integrator1 |
+| N transfer, end of sense above spill level, end current | 7.7 mV, 4.3 uA | 5.8 mV, 3.9 uA | 4.4 mV, 5.2 uA | integrator1 |
+| P refill, end of sense above spill level, end current | 13.9 mV, 5.2 uA | 29.7 mV, 4.6 uA | 17.8 mV, 5.8 uA | integrator1 |
+| node 1 common mode after sense, fine conversion | 0.871 to 0.925 V | 0.854 to 0.924 V | 0.873 to 0.925 V | convert_fine |
+| node 2 common mode after sense, fine conversion | 0.923 to 1.084 V | 0.905 to 1.076 V | 0.896 to 1.103 V | convert_fine |
+| trim duty, stage 1 and stage 2 (down, up), fine conversion | 0.75; 0.62, 0.38 | 0.44; 0.51, 0.48 | 0.77; 0.49, 0.51 | convert_fine |
+| analog power: vdda, references | 127.9, 17.5 uW | | | convert_typ |
+| offset1 mean over 30 samples | -0.23 mV | | | offset1 |
+| drawn core: area, wiring capacitance | 141,296 um2, 6,633 fF | | | int1.toml (lvs, pex) |
 
-Stage 2 on its own (integrator2, schematic, build/cross/s4 of the stage-2 work) has a gain
-error of +0.42, +0.22 and -1.57 % at tt, ss_cold and ff_hot, and its trim must fire in 0.66,
-0.52 and 0.56 of the cycles. The hand-written drivers took one fast conversion at tt from
-3 min 47 s to 1 min 14 s of one thread on this machine (doc/notes/hand-written-drivers.rst).
+Stage 2 on its own (integrator2, schematic, `signoff sim signoff/galmo.toml integrator2 --corner
+tt,ss_cold,ff_hot` on this revision) has a gain error of +0.45, +0.53 and -1.67 % at tt, ss_cold
+and ff_hot, and its trim must fire in 0.69, 0.58 and 0.59 of the cycles.
+
+DAC unit 2 reads 0.988 rather than 1 because the three DAC units of a half differ by up to
+3.3 % on the extraction, and C1 is sized for the channel's conversion gain
+(doc/notes/int1-extracted-gain.rst). The hand-written drivers took one fast conversion at tt
+from 3 min 47 s to 1 min 14 s of one thread on the schematic (doc/notes/hand-written-drivers.rst);
+on the extracted first stage one took 3 min 53 s of one thread with other runs beside it
+(`signoff sim signoff/galmo.toml convert_typ --corner tt`).
 
 ## Design notes
 
@@ -83,8 +88,8 @@ below it the stage-2 N cascode leaves saturation, above it the P cascode does
 (doc/notes/node2-window.rst). Node 2 needs about 0.30 V of it for the signal at the largest
 i2, 3-sigma latch offsets and one trim step, and vcm2 centres that span in the window.
 
-The first-stage trim only drains, because one refill of seven units exceeds the N drain by 18
-to 26 fC at every corner against a 50 fC trim. Stage 2 drains in the cycles where its latch
+The first-stage trim only drains, because its refill (six units and two odd caps) exceeds the
+N drain by 24 to 41 fC at every corner against a 57 fC trim (integrator1 on the extraction). Stage 2 drains in the cycles where its latch
 reads node 2 above vcm2 (trim2) and adds charge in the others (trim2_up), because its excess
 changes sign between the corners and over mismatch (doc/notes/node2-two-sided-trim.rst).
 
@@ -97,13 +102,16 @@ barely conducts at 1.62 V and -20 C (doc/notes/preset-ss-cold.rst).
 
 `make core` draws galmo_int1 with layout/galmo_int1.tcl in Magic, from the kit's
 `sky130::*_draw` generators, and runs DRC (Magic and KLayout), netgen LVS and C-only
-extraction through signoff/int1.toml. The MIM units of both halves (6.91 um square, about
-100 fF) sit in one array with a ring of dummies, the + half's units mirrored into the - half's
-slots, and the transfer devices and cascodes of the two halves mirrored about the array's
-axis. The script takes device sizes and nets from circuits/galmo_int1.spice and places them
-from its own tables on a grid of straight tracks and trunks. It is DRC clean and matches the
-schematic (182 devices, 38 ports) in 95,570 um2. C1, C2 and C_int of each half are not yet
-common-centroid, and the halves are not yet mirrored net for net (doc/notes/int1-layout.rst).
+extraction through signoff/int1.toml. The script draws the + side (XP, its track bootstrap
+and one half of the plate join) and lays every shape down a second time turned by 180
+degrees about the centre of the MIM array, which makes the - side, so the two halves carry
+the same wiring net for net and the channel's offset at 0 V is -0.09 mV
+(doc/notes/int1-symmetric-core.rst). The MIM units of both halves (6.91 um square, about
+100 fF) share one array of 10 by 10 slots in a ring of dummies, planned so that each half's
+C1, C2 and C_int have their centroid within 0.2 slot of the array's centre. The + devices
+sit in rows above the array with their trunks on its left, on a grid of straight tracks and
+trunks. It is DRC clean and matches the schematic in 141,296 um2 (233.5 by 605 um), and
+every bench of both configurations simulates its extraction (doc/notes/int1-layout.rst).
 
 ## Use
 
@@ -115,7 +123,7 @@ make test                       # unit tests, then the whole sign-off of both co
 ```
 
 `make typ` takes MODE (fast or fine) and VIN (differential input in volts, within +/-0.40).
-A fast conversion takes about 1.5 to 3 minutes of one thread and a fine one about 10 to 14.
+A fast conversion takes about 4 minutes of one thread, and a fine one is 3.5 times as long.
 `make corners` runs the block and channel benches at tt, ss_cold and ff_hot. `make mc` runs
 offset1 over 30 fixed-seed samples and the common-mode hold of a fast conversion over 10 seeds
 at each corner (sweeps/mc.toml). `make crossed` runs each block's shortest bench at the crossed
@@ -129,9 +137,9 @@ part of this repository. It judges every row of the specification, and only a ru
 line is SIGNOFF PASS is signed off. Items that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, so a run with open items ends in SIGNOFF OPEN.
 
-The whole `.ci/run` of this revision took 32.5 minutes on 8 cores and 194 core-minutes, with a
-crossed-corner run at low priority beside it. The longest process is a fine conversion of
-about 13.5 minutes of one thread.
+The whole clean-clone `.ci/run` of this revision took 31.0 minutes on 8 cores and 209
+core-minutes. Its longest processes are the three fine conversions, about 25 minutes each
+under the full load of the run.
 
 Other tools used: ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen and KLayout,
 Tcl 8.6 and GNU Make, with the SKY130 PDK under `$PDK_ROOT`.
