@@ -41,7 +41,7 @@ let analog_power = -(v(vdda)*i(vdda) + 1.15*i(vrefp) + 0.65*i(vrefn) + 0.9*i(vcm
 meas tran analog_w avg analog_power from=conversion_start to=conversion_end
 let analog_uw = analog_w*1e6
 echo "analog_uw = $&analog_uw"
-* its parts: vdda (bias, followers, latches, drivers), the two references and vcm
+* its parts: vdda (bias, both stages, followers, quantizer and latches), the references, vcm
 let vdda_power = -v(vdda)*i(vdda)
 let ref_power = -(1.15*i(vrefp) + 0.65*i(vrefn))
 let vcm_power = -0.9*i(vcm)

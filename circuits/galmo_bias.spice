@@ -15,7 +15,7 @@ XC1 vpb vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * N levels
 * The string sets the f_g level (nfg, 0.30 V) and the bucket level (nd, 0.57 V) from vssa.
 * Every N bucket fills from vssa to about this level in each cycle, through vd from vdda,
-* so the level sets most of the analog power; 0.30 V leaves f_g 45 mV above vssa at its
+* so the level sets most of the analog power; 0.30 V leaves f_g 40 mV above vssa at its
 * lowest at ff_hot.
 * The 0.27 V between them keeps MT saturated at the end of sense, so that the node does not
 * reach the end level of f_g through the drain of MT.

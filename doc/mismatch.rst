@@ -10,8 +10,8 @@ First-stage offset
 ------------------
 
 offset1 over its 30 seeds at tt, in the clean-clone sign-off run of the README (the same
-bench and seeds as the first half of ``make mc``), gave a sigma of 1.89 mV and a mean of
--0.23 mV on the extracted first stage, against the specification's 1.5 mV sigma. The
+bench and seeds as the first half of ``make mc``), gave a sigma of 1.62 mV and a mean of
++0.68 mV on the extracted first stage, against the specification's 1.5 mV sigma. The
 schematic of the previous revision gave 1.72 mV. The row stays open in signoff/pending. It
 had its three recorded attempts before the refill was rebuilt (notes/int1-offset.rst), and
 the rebuild took it from 4.1 mV to 1.6 to 1.7 mV (notes/int1-offset-after-refill.rst).
@@ -39,7 +39,7 @@ it by 38 mV (57 fC on 1.5 pF) and the trim fires on a latch decision made a cycl
 The dip stays inside node 1's window, and the miss is listed in signoff/pending. The
 stage-2 trim fires in every cycle one way or the other (trim2 is the share of cycles it
 drains). Mismatch moves the analog power by up to 6 uW either way; the power row is the
-typical figure of the sign-off run, 145.4 uW.
+typical figure of the sign-off run, 146.2 uW.
 
 Stage 2 against node 1's common mode
 ------------------------------------

@@ -11,9 +11,9 @@ signoff/int1.toml``):
 =======  ==========  =========  ===========  =========  =======  ================
 Corner   Gain error  DAC ratio  Plate error  CM excess  Trim     node1 CM
 =======  ==========  =========  ===========  =========  =======  ================
-tt       +1.00 %     0.9877     0.012 mV     40.7 fC    57.5 fC  0.866 to 0.931 V
-ss_cold  +1.53 %     0.9807     0.042 mV     23.5 fC    57.0 fC  0.873 to 0.915 V
-ff_hot   -1.61 %     0.9758     0.006 mV     39.6 fC    57.7 fC  0.866 to 0.933 V
+tt       +1.02 %     0.9879     0.007 mV     37.6 fC    57.5 fC  0.864 to 0.925 V
+ss_cold  +1.43 %     0.9821     0.013 mV     20.0 fC    56.9 fC  0.867 to 0.914 V
+ff_hot   -1.56 %     0.9758     0.005 mV     36.4 fC    57.7 fC  0.865 to 0.929 V
 =======  ==========  =========  ===========  =========  =======  ================
 
 The odd capacitors and what each one sets:
@@ -53,7 +53,7 @@ spanned 1.5 % and 0.6 %. The layout keeps C1 and C2 in the centre rows, leaves a
 track beside v_f and beside the node (int1-layout.rst), and orders the tracks so that the
 input plate does not reach f_g or the node (int1-dac-coupling.rst). With C_int set so that
 tt and ff_hot sit either side of the row's middle, the three corners lie within
--1.61 to +1.53 %.
+-1.56 to +1.43 %.
 
 How we got there
 ----------------

@@ -27,6 +27,6 @@ Resolved
 The core is now drawn point-symmetric: the + side once, and the same shapes turned by 180
 degrees as the - side, with the join split into two halves (int1-symmetric-core.rst). A
 fast conversion of 0 V at tt on the first such layout read +0.4 mV, and the seven-point
-transfer at tt of a later one -0.09 mV at 0 V, so the channel benches now run on the
+transfer at tt of the current one 0.18 mV at 0 V, so the channel benches now run on the
 extracted stage (galmo_int1's layout key in signoff/galmo.toml). The offset row is still
 judged over mismatch by offset1, on the extracted stage.

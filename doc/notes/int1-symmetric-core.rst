@@ -15,8 +15,8 @@ of wiring, 61.4 fF of it to its own f_g, and node1p and node1n 242.4 fF each (``
 extract signoff/int1.toml``, build/extracted/galmo_int1.spice).
 
 A fast conversion of 0 V at tt on the first layout of this kind read 0.4 mV, and the
-seven-point transfer of a later one -0.09 mV at 0 V (``signoff sim signoff/galmo.toml
-transfer --corner tt``), against -20.7 mV on the earlier core. The channel's benches now
+seven-point transfer at tt of the current one 0.18 mV at 0 V (clean-clone sign-off run),
+against -20.7 mV on the earlier core. The channel's benches now
 simulate the extracted stage (galmo_int1's layout key in signoff/galmo.toml).
 
 The split costs one more bootstrap, about 3 uW at tt, which the power changes of

@@ -39,8 +39,8 @@ s_v2.sp, s_v3.sp at ss_cold), so they were not kept. The open remedies are a sti
 vgp (a follower like vdp's) and a spill-phase f_g capacitance equal to that of sense.
 
 On the extracted core, with the N level 60 mV lower (power-extracted-core.rst), the N
-transfer ends sense 7.7, 5.8 and 4.4 mV above its spill level at tt, ss_cold and ff_hot,
-with 4.3, 3.9 and 5.2 uA, and the P refill 13.9, 29.7 and 17.8 mV above, with 5.2, 4.6 and
+transfer ends sense 7.5, 5.6 and 4.2 mV above its spill level at tt, ss_cold and ff_hot,
+with 4.3, 3.9 and 5.2 uA, and the P refill 13.9, 29.6 and 17.7 mV above, with 5.2, 4.6 and
 5.8 uA (integrator1 in the clean-clone sign-off run). The N side is now near the 5 mV goal;
 the P side at ss_cold is further from it than on the schematic (15 mV), because f_gp carries
 about 250 fF of wiring on the extraction.

@@ -23,10 +23,12 @@ Two changes:
   integrator1 falls to 47 mV at ff_hot (was 106 mV), still above vssa.
 
 The same fast conversion then drew 145.9 uW at tt (transfer, ``signoff sim
-signoff/galmo.toml transfer --corner tt``, all seven inputs between 145.8 and 146.0 uW).
+signoff/galmo.toml transfer --corner tt``, all seven inputs between 145.8 and 146.0 uW),
+and 146.2 uW in the clean-clone sign-off run of the final revision, whose stronger
+bootstrap pull-down (int1-bootstrap-trunks.rst) adds a little.
 
 The lower level takes the buckets closer to vssa at their lowest. In integrator1 on the
-extraction f_g of stage 1 reaches 45 mV at ff_hot (``signoff run signoff/int1.toml``), and
+extraction f_g of stage 1 reaches 40 mV at ff_hot (clean-clone sign-off run), and
 in integrator2 f_g of stage 2 reaches 9 mV there (``signoff sim signoff/galmo.toml
 integrator2 --corner ff_hot``, build/int2_corners). Both stay above vssa, so no junction
 conducts and the pre-switch stays off.

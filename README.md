@@ -38,12 +38,12 @@ signoff's tables call a row on this mix "schematic", because five of the six blo
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | One fast conversion of +0.40 V (conversion_typ) | within +/-0.25 % FS | -0.104 % FS | | | convert_typ |
-| Analog power (power_typ) | at most 150 uW | 145.4 uW | | | convert_typ |
-| Fast-mode INL, 7 points (fast_inl) | at most 0.1 % FS | 0.057 % FS | 0.045 % FS | 0.041 % FS | transfer |
-| One fine conversion of -0.30 V (conversion_fine) | within +/-0.5 % FS | +0.161 % FS | -0.130 % FS | -0.199 % FS | convert_fine |
-| First-stage gain error (int1_gain_error), extracted | within +/-2 % | +1.00 % | +1.53 % | -1.61 % | integrator1 (both configurations) |
-| First-stage offset sigma, 30 samples (int1_offset_sigma) | at most 1.5 mV | 1.89 mV | | | offset1 |
-| Node loss per cycle at 85 C (int1_loss_85c) | at most 0.05 % | 0.081 % | 0.086 % | 0.086 % | loss1 |
+| Analog power (power_typ) | at most 150 uW | 146.2 uW | | | convert_typ |
+| Fast-mode INL, 7 points (fast_inl) | at most 0.1 % FS | 0.060 % FS | 0.044 % FS | 0.072 % FS | transfer |
+| One fine conversion of -0.30 V (conversion_fine) | within +/-0.5 % FS | +0.171 % FS | -0.073 % FS | -0.198 % FS | convert_fine |
+| First-stage gain error (int1_gain_error), extracted | within +/-2 % | +1.02 % | +1.43 % | -1.56 % | integrator1 (both configurations) |
+| First-stage offset sigma, 30 samples (int1_offset_sigma) | at most 1.5 mV | 1.62 mV | | | offset1 |
+| Node loss per cycle at 85 C (int1_loss_85c) | at most 0.05 % | 0.081 % | 0.087 % | 0.086 % | loss1 |
 
 The channel meets its conversion, linearity and power rows at all three corners with the drawn
 first stage, and signoff/int1.toml signs the drawn stage off on its own (SIGNOFF PASS: DRC,
@@ -56,18 +56,18 @@ A few more figures of the same runs, at tt unless named:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| differential plate error at the end of track | 0.012 mV | 0.042 mV | 0.006 mV | integrator1 |
-| DAC unit 2 against a 1/6 V input step | 0.988 | 0.981 | 0.976 | integrator1 |
+| differential plate error at the end of track | 0.007 mV | 0.013 mV | 0.005 mV | integrator1 |
+| DAC unit 2 against a 1/6 V input step | 0.988 | 0.982 | 0.976 | integrator1 |
 | smallest P saturation margin, node at vcm + 0.14 V | 85 mV | 87 mV | 55 mV | integrator1 |
-| stage-1 common-mode excess and trim per cycle | 40.7, 57.5 fC | 23.5, 57.0 fC | 39.6, 57.7 fC | integrator1 |
-| N transfer, end of sense above spill level, end current | 7.7 mV, 4.3 uA | 5.8 mV, 3.9 uA | 4.4 mV, 5.2 uA | integrator1 |
-| P refill, end of sense above spill level, end current | 13.9 mV, 5.2 uA | 29.7 mV, 4.6 uA | 17.8 mV, 5.8 uA | integrator1 |
-| node 1 common mode after sense, fine conversion | 0.871 to 0.925 V | 0.854 to 0.924 V | 0.873 to 0.925 V | convert_fine |
-| node 2 common mode after sense, fine conversion | 0.923 to 1.084 V | 0.905 to 1.076 V | 0.896 to 1.103 V | convert_fine |
-| trim duty, stage 1 and stage 2 (down, up), fine conversion | 0.75; 0.62, 0.38 | 0.44; 0.51, 0.48 | 0.77; 0.49, 0.51 | convert_fine |
-| analog power: vdda, references | 127.9, 17.5 uW | | | convert_typ |
-| offset1 mean over 30 samples | -0.23 mV | | | offset1 |
-| drawn core: area, wiring capacitance | 141,296 um2, 6,633 fF | | | int1.toml (lvs, pex) |
+| stage-1 common-mode excess and trim per cycle | 37.6, 57.5 fC | 20.0, 56.9 fC | 36.4, 57.7 fC | integrator1 |
+| N transfer, end of sense above spill level, end current | 7.5 mV, 4.3 uA | 5.6 mV, 3.9 uA | 4.2 mV, 5.2 uA | integrator1 |
+| P refill, end of sense above spill level, end current | 13.9 mV, 5.2 uA | 29.6 mV, 4.6 uA | 17.7 mV, 5.8 uA | integrator1 |
+| node 1 common mode after sense, fine conversion | 0.870 to 0.921 V | 0.846 to 0.922 V | 0.870 to 0.921 V | convert_fine |
+| node 2 common mode after sense, fine conversion | 0.918 to 1.085 V | 0.912 to 1.075 V | 0.898 to 1.103 V | convert_fine |
+| trim duty, stage 1 and stage 2 (down, up), fine conversion | 0.70; 0.62, 0.38 | 0.39; 0.51, 0.48 | 0.72; 0.50, 0.50 | convert_fine |
+| analog power: vdda, references | 128.8, 17.5 uW | | | convert_typ |
+| offset1 mean over 30 samples | +0.68 mV | | | offset1 |
+| drawn core: area, wiring capacitance | 141,296 um2, 6,634 fF | | | int1.toml (lvs, pex) |
 
 Stage 2 on its own (integrator2, schematic, `signoff sim signoff/galmo.toml integrator2 --corner
 tt,ss_cold,ff_hot` on this revision) has a gain error of +0.45, +0.53 and -1.67 % at tt, ss_cold
@@ -89,7 +89,7 @@ below it the stage-2 N cascode leaves saturation, above it the P cascode does
 i2, 3-sigma latch offsets and one trim step, and vcm2 centres that span in the window.
 
 The first-stage trim only drains, because its refill (six units and two odd caps) exceeds the
-N drain by 24 to 41 fC at every corner against a 57 fC trim (integrator1 on the extraction). Stage 2 drains in the cycles where its latch
+N drain by 20 to 38 fC at every corner against a 57 fC trim (integrator1 on the extraction). Stage 2 drains in the cycles where its latch
 reads node 2 above vcm2 (trim2) and adds charge in the others (trim2_up), because its excess
 changes sign between the corners and over mismatch (doc/notes/node2-two-sided-trim.rst).
 
@@ -105,7 +105,7 @@ barely conducts at 1.62 V and -20 C (doc/notes/preset-ss-cold.rst).
 extraction through signoff/int1.toml. The script draws the + side (XP, its track bootstrap
 and one half of the plate join) and lays every shape down a second time turned by 180
 degrees about the centre of the MIM array, which makes the - side, so the two halves carry
-the same wiring net for net and the channel's offset at 0 V is -0.09 mV
+the same wiring net for net and the channel reads 0.18 mV at 0 V (transfer at tt)
 (doc/notes/int1-symmetric-core.rst). The MIM units of both halves (6.91 um square, about
 100 fF) share one array of 10 by 10 slots in a ring of dummies, planned so that each half's
 C1, C2 and C_int have their centroid within 0.2 slot of the array's centre. The + devices
@@ -137,8 +137,8 @@ part of this repository. It judges every row of the specification, and only a ru
 line is SIGNOFF PASS is signed off. Items that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, so a run with open items ends in SIGNOFF OPEN.
 
-The whole clean-clone `.ci/run` of this revision took 31.0 minutes on 8 cores and 209
-core-minutes. Its longest processes are the three fine conversions, about 25 minutes each
+The whole clean-clone `.ci/run` of this revision took 31.3 minutes on 8 cores and 213
+core-minutes. Its longest processes are the three fine conversions, about 26 minutes each
 under the full load of the run.
 
 Other tools used: ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen and KLayout,
