@@ -137,8 +137,8 @@ part of this repository. It judges every row of the specification, and only a ru
 line is SIGNOFF PASS is signed off. Items that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, so a run with open items ends in SIGNOFF OPEN.
 
-The whole clean-clone `.ci/run` of this revision took 31.3 minutes on 8 cores and 213
-core-minutes. Its longest processes are the three fine conversions, about 26 minutes each
+Two whole clean-clone `.ci/run` of this revision took 31.3 and 32.8 minutes on 8 cores, 213
+and 219 core-minutes. Its longest processes are the three fine conversions, about 26 minutes each
 under the full load of the run.
 
 Other tools used: ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen and KLayout,
