@@ -1,7 +1,9 @@
 Wiring couplings that moved the stage gain and the DAC
 ======================================================
 
-On the point-symmetric core the channel converted with no offset to speak of (0.4 mV at
+The runs below were made on successive point-symmetric layouts while this change was
+built (extracted first stage, other blocks on their schematics); none of those layouts was
+committed. On the point-symmetric core the channel converted with no offset to speak of (0.4 mV at
 0 V, a fast conversion at tt on the extraction), but its gain moved by whole percent
 from one layout revision to the next, while the schematic sizes stayed put. Three
 couplings of the wiring did it, each from two tracks or trunks of unlike nets side by

@@ -1,7 +1,8 @@
 Analog power over its row on the extracted core
 ===============================================
 
-With the channel on the extracted first stage, a fast conversion of +0.40 V at tt drew
+With the channel on an early extracted first stage of this change (not committed), a fast
+conversion of +0.40 V at tt drew
 158.5 uW (``signoff sim signoff/galmo.toml convert_typ --corner tt``), against the row's
 150 uW and 148.4 uW on the schematic. A copy of that deck with a 0 V source in the vdda
 pin of each block of galmo_channel split vdda's share: galmo_bias 63.3 uW, galmo_int1
