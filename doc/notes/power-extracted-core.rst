@@ -2,8 +2,7 @@ Analog power over its row on the extracted core
 ===============================================
 
 With the channel on an early extracted first stage of this change (not committed), a fast
-conversion of +0.40 V at tt drew
-158.5 uW (``signoff sim signoff/galmo.toml convert_typ --corner tt``), against the row's
+conversion of +0.40 V at tt drew 158.5 uW (``signoff sim signoff/galmo.toml convert_typ --corner tt``), against the row's
 150 uW and 148.4 uW on the schematic. A copy of that deck with a 0 V source in the vdda
 pin of each block of galmo_channel split vdda's share: galmo_bias 63.3 uW, galmo_int1
 31.0, the followers 17.5, galmo_int2 17.3, the quantizer 4.3 and the two CM latches 3.0;
