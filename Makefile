@@ -12,7 +12,7 @@ mode_bit = $(if $(filter fast,$(MODE)),0,$(if $(filter fine,$(MODE)),1,$(error M
 RTL := rtl/galmo_controller.sv
 COSIM := build/rtl/galmo_cosim.vvp
 
-.PHONY: all rtl core-gds typ test unit corners mc crossed core clean
+.PHONY: all rtl core-gds typ test unit corners mc crossed core plots model-check sndr-long clean
 
 all: rtl core-gds
 
@@ -55,6 +55,17 @@ CROSSED_BENCHES := integrator1 integrator2 follower latch quant controller_smoke
 crossed: all
 	signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --out build/crossed -j $(JOBS)
 
+# the model against the transistors on the seven-point fast transfer, at tt
+model-check: all
+	signoff sim $(CONFIG) transfer --corner tt --out build/model-check
+	@tclsh scripts/long_report.tcl model-check build/model-check/spec/transfer/tt
+
+# SNDR against amplitude and the fine-mode DNL on the model at each corner, into doc/
+sndr-long: all
+	signoff sim $(CONFIG) sndr_long --corner $(CORNERS) --out build/sndr-long -j 3
+	tclsh scripts/long_report.tcl sndr-long build/sndr-long/spec/sndr_long doc \
+	    "make sndr-long of $$(git describe --always --dirty 2>/dev/null || echo an unversioned tree)"
+
 # drawn first integrator: the layout script, then DRC, LVS and C extraction
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -67,6 +78,19 @@ $(INT1_GDS): layout/galmo_int1.tcl circuits/galmo_int1.spice
 	rm -f $@
 	$(MAGIC) layout/galmo_int1.tcl < /dev/null > $(dir $@)magic.log 2>&1
 	@test -f $@ || (grep -i -B2 error $(dir $@)magic.log; exit 1)
+
+# datasheet figures from the files the runs leave, for example
+# make plots RUN="sign-off run of 3f2a1c0, first stage extracted"
+PLOT_SPEC := build/signoff/galmo/spec
+AMPLITUDE_RUN ?= $(RUN)
+
+plots:
+	command -v gnuplot >/dev/null || (apt-get update && apt-get install -y gnuplot-nox)
+	tclsh scripts/plots.tcl -out doc -run "$(RUN)" -amplitude-run "$(AMPLITUDE_RUN)" \
+	    -transfer $(PLOT_SPEC)/transfer/tt/transfer.csv \
+	    -spectrum $(PLOT_SPEC)/sndr/tt/spectrum_fine.csv \
+	    -amplitude doc/sndr_amplitude.csv \
+	    -dnl $(PLOT_SPEC)/dnl/tt/dnl.csv
 
 clean:
 	rm -rf build

@@ -85,8 +85,11 @@ XUB3 pub fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XUBP pub step vrefp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XUBN pub step vrefn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* trim, one unit (50 fC)
-XUT put fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+* trim, one unit (50 fC) taken off the P refill
+* It steps down on f_gp while the refill steps up. On f_g it went through the N transfer's
+* curvature with the signal packet, so the cycles where it fired had a 1.4 % larger gain,
+* which the model showed as distortion.
+XUT put fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XUTP put trim vrefp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUTN put trim vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -115,10 +118,9 @@ XCR7 pur fgp sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 * Wide, because sense kicks pur down and it must be back at vrefp by the end of sense
 XURP pur step_b vrefp vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XURN pur step_b vrefn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Three fixed units keep the refill swing near 0.3 V
+* Two fixed units and the trim unit keep the refill swing near 0.3 V
 XCF0 vssa fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCF1 vssa fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
-XCF2 vssa fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 
 * integrating node
 * At 1.62 V and -20 C a standard-threshold pair barely conducts at vcm (190 kOhm), and the

@@ -283,3 +283,20 @@ with the run that covers each. The notes under doc/notes/ give the runs that fou
        the channel's conversion gain (notes/int1-extracted-gain.rst). The DAC units are
        left unequal (signoff/pending).
      - ``integrator1`` and ``convert_fine`` at every corner; ``transfer`` (fast_inl).
+   * - D6
+     - First-stage trim unit on f_g
+     - In the cycles where the common-mode trim fired, its 50 fC went through the N
+       transfer's curvature with the signal packet and the stage's gain was 1.4 % higher,
+       which the model showed as distortion (61.3 dB fine, 55.7 dB fast at tt).
+     - serious
+     - The trim unit steps down on the P refill's floating gate instead, and one fixed
+       unit on f_gp is removed so that f_gp keeps its capacitance
+       (notes/sndr-trim-and-noise.rst).
+     - ``sndr`` at every corner; ``integrator1`` (gain, excess against trim).
+   * - D7
+     - f_g capacitance about six times Cs
+     - The four transfer tails, referred through C_fg/Cs, make 1.3 mV of input noise
+       per cycle against the plan's 0.7 mV, so fine mode reads 65.4 dB on the model.
+     - serious
+     - None yet: a larger Cs against C_fg changes the drawn core (signoff/pending).
+     - ``sndr`` (row sndr_fine).

@@ -155,3 +155,20 @@ proc galmo::transfer_figures {path} {
     }
     return [list inl_pct_fs [inl_pct_fs $points] worst_error_pct_fs $worst_error]
 }
+
+# Largest difference between two sets of codes of the same inputs, as input estimates
+# in % of full scale
+proc galmo::agreement_pct_fs {codes other_codes cycles} {
+    variable full_scale
+    if {[llength $codes] != [llength $other_codes] || [llength $codes] == 0} {
+        error "expected two equal, non-empty lists of codes, not [llength $codes] and [llength $other_codes]"
+    }
+    set worst 0.0
+    foreach code $codes other $other_codes {
+        set difference [expr {[code_volts $other $cycles] - [code_volts $code $cycles]}]
+        if {abs($difference) > abs($worst)} {
+            set worst $difference
+        }
+    }
+    return [expr {100.0 * abs($worst) / $full_scale}]
+}
