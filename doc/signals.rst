@@ -85,16 +85,20 @@ halves, which drains charge from node 2, and ``trim2_up`` steps a P trim unit on
 refill node of both halves, whose plate moves from vrefn to vrefp and adds charge.
 The controller raises ``trim2`` in a cycle whose common-mode latch read (tick 3) found
 node 2 above vcm2 and ``trim2_up`` in the others, so exactly one of them is high in
-ticks 8 to 15 of every cycle from cycle 1 while running. Stage 1 has its N trim
-``trim1`` alone, raised when node 1 was read above vcm.
+ticks 8 to 15 of every cycle from cycle 1 while running. Stage 1 has one trim,
+``trim1``, raised when node 1 was read above vcm. Its unit sits on the P refill node and
+steps from vrefp to vrefn, so it takes 50 fC off the refill. On f_g it would go through the
+N transfer with the signal packet and change the stage's gain in the cycles where it fires.
 
 ==========  =======================================================================
 Enable      Unit and condition
 ==========  =======================================================================
-trim1       N trim of stage 1, node 1 read above vcm, cycles 1 to P
+trim1       trim of stage 1 (off the P refill), node 1 read above vcm, cycles 1 to P
 trim2       N trim of stage 2, node 2 read above vcm2, cycles 1 to P
 trim2_up    P trim of stage 2, node 2 read below vcm2, cycles 1 to P
-==========  ======================================================================= Units of the + half step for 3 - t and units of the - half for t in stage 1.
+==========  =======================================================================
+
+Units of the + half step for 3 - t and units of the - half for t in stage 1.
 Stage 2 is the other way round, because the follower path does not invert. In cycle 1
 and while idle, both stages step two units on each half.
 
