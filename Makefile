@@ -56,9 +56,10 @@ crossed: all
 	signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --out build/crossed -j $(JOBS)
 
 # the model against the transistors on the seven-point fast transfer, at tt
+# signoff's status (non-zero on a missed row) is kept, after the report
 model-check: all
-	signoff sim $(CONFIG) transfer --corner tt --out build/model-check
-	@tclsh scripts/long_report.tcl model-check build/model-check/spec/transfer/tt
+	signoff sim $(CONFIG) transfer --corner tt --out build/model-check; status=$$?; \
+	tclsh scripts/long_report.tcl model-check build/model-check/spec/transfer/tt && exit $$status
 
 # SNDR against amplitude and the fine-mode DNL on the model at each corner, into doc/
 sndr-long: all

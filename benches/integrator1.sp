@@ -30,11 +30,10 @@ bthermal ut 0 v={8.617e-5*(temper+273.15)}
 .save v(xdut.xp.xp) v(xdut.xn.xp) v(xdut.xp.yp) v(xdut.xn.yp)
 
 * Cycle 4 is read: spill ends at 443.75 ns, step at 450 ns, sense ends at 493.75 ns.
-* The trim is one drawn unit of 99.69 fF and the refill MIM seven.
+* A DAC unit is one drawn unit of 99.69 fF and the refill MIM about seven.
 .control
 set num_threads=1
 let unit_f = 99.69e-15
-let trim_f = unit_f
 let refill_f = 7*unit_f
 let cint = 1.5e-12
 let vcm = 0.9
@@ -160,8 +159,9 @@ let fg_min = min(fg_lo[0], fg_lo[1])
 let fgp_max = max(fgp_hi[0], fgp_hi[1])
 let plate_error_mv = max(plate_err[0], plate_err[1])*1000
 
-* f_g capacitance in collect and sense, from the trim step of run D
-let fg_cap = trim_f*0.5/(fg_collect[1] - fg_collect[3])
+* f_g capacitance in collect and sense, from the extra + unit of run C (the trim unit is
+* on the refill node, so run D leaves f_g where it is)
+let fg_cap = unit_f*0.5/(fg_collect[1] - fg_collect[2])
 
 * run A, + half
 let n_spill_end_v = ends[0]
