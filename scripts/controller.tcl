@@ -59,7 +59,7 @@ proc controller::run {} {
     foreach source {benches/controller_tb.sv model/galmo_model.sv rtl/galmo_controller.sv} {
         lappend sources [file join $root $source]
     }
-    if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -I [file join $root benches] -o $image {*}$sources 2>@1} message]} {
         error "iverilog failed: $message"
     }
 

@@ -15,8 +15,8 @@ proc galmo::model::compile {folder} {
     return $image
 }
 
-# Codes of a list of conversions, each {mode vin}; one vvp run
-proc galmo::model::convert {image folder params seed conversions} {
+# Codes of a list of conversions, each {mode vin}, from one run of the model's simulator
+proc galmo::model::run {command folder params seed conversions} {
     file mkdir $folder
     set inputs [file join $folder inputs.txt]
     set lines {}
@@ -26,11 +26,11 @@ proc galmo::model::convert {image folder params seed conversions} {
     }
     galmo::spit $inputs "[join $lines \n]\n"
     set log [file join $folder model.log]
-    if {[catch {exec vvp -n $image +model_params=$params +model_seed=$seed +inputs=$inputs > $log 2>@1} message]} {
+    if {[catch {exec {*}$command +model_params=$params +model_seed=$seed +inputs=$inputs > $log 2>@1} message]} {
         error "model run failed: $message"
     }
     set text [galmo::slurp $log]
-    if {[regexp -line {^(FATAL|ERROR).*$} $text line]} {
+    if {[regexp -line {^(FATAL|ERROR|%Error|%Fatal).*$} $text line]} {
         error "model run failed: $line"
     }
     set codes [lmap {- code} [regexp -all -inline -line {^code = (-?\d+)$} $text] {set code}]
@@ -38,6 +38,10 @@ proc galmo::model::convert {image folder params seed conversions} {
         error "model gave [llength $codes] codes for [llength $conversions] conversions"
     }
     return $codes
+}
+
+proc galmo::model::convert {image folder params seed conversions} {
+    return [run [list vvp -n $image] $folder $params $seed $conversions]
 }
 
 # Power of each bin from 0 to N/2 of a real record, one-sided, unwindowed
@@ -138,23 +142,7 @@ proc galmo::model::build_fast {folder} {
 }
 
 proc galmo::model::convert_fast {binary folder params seed conversions} {
-    file mkdir $folder
-    set inputs [file join $folder inputs.txt]
-    set lines {}
-    foreach conversion $conversions {
-        lassign $conversion mode vin
-        lappend lines [format "%d %.9f" $mode $vin]
-    }
-    galmo::spit $inputs "[join $lines \n]\n"
-    set log [file join $folder model.log]
-    if {[catch {exec $binary +model_params=$params +model_seed=$seed +inputs=$inputs > $log 2>@1} message]} {
-        error "model run failed: $message"
-    }
-    set codes [lmap {- code} [regexp -all -inline -line {^code = (-?\d+)$} [galmo::slurp $log]] {set code}]
-    if {[llength $codes] != [llength $conversions]} {
-        error "model gave [llength $codes] codes for [llength $conversions] conversions"
-    }
-    return $codes
+    return [run [list $binary] $folder $params $seed $conversions]
 }
 
 # The model's parameter files from a characterisation's logs, as characterised and with

@@ -6,7 +6,7 @@ cd $root
 file mkdir build/rtl
 
 set image build/rtl/decimator_tb.vvp
-exec iverilog -g2012 -o $image tests/decimator/decimator_tb.sv rtl/galmo_controller.sv >@ stdout 2>@ stderr
+exec iverilog -g2012 -I benches -o $image tests/decimator/decimator_tb.sv rtl/galmo_controller.sv >@ stdout 2>@ stderr
 
 # vvp's exit status alone is not trusted, so the closing line is read as well.
 set status [catch {exec vvp -n $image 2>@ stderr} output]
