@@ -12,7 +12,7 @@ mode_bit = $(if $(filter fast,$(MODE)),0,$(if $(filter fine,$(MODE)),1,$(error M
 RTL := rtl/galmo_controller.sv
 COSIM := build/rtl/galmo_cosim.vvp
 
-.PHONY: all rtl core-gds typ test unit corners mc crossed core plots model-check sndr-long clean
+.PHONY: all rtl core-gds typ test unit corners mc crossed core plots results model-check sndr-long clean
 
 all: rtl core-gds
 
@@ -92,6 +92,11 @@ plots:
 	    -spectrum $(PLOT_SPEC)/sndr/tt/spectrum_fine.csv \
 	    -amplitude doc/sndr_amplitude.csv \
 	    -dnl $(PLOT_SPEC)/dnl/tt/dnl.csv
+
+# the datasheet's table of rows from the same run's values.csv
+results:
+	tclsh scripts/results_table.tcl signoff/galmo.limits.toml $(PLOT_SPEC)/values.csv "$(RUN)" > build/results.rst
+	mv build/results.rst doc/results.rst
 
 clean:
 	rm -rf build

@@ -1,0 +1,27 @@
+Traps met while building the model and its characterisation
+============================================================
+
+Sequence times. The characterisation decks write one PWL point pair per cycle, and the
+first version formatted the times with four significant digits. From 1000 ns on, 1000.5 and
+1002.5 ns both came out as 1000 or 1002, so the input and unit edges of late cycles landed
+in the wrong tick and the first fits left several mV of residue. Times now have six or
+seven digits.
+
+Integer division in the solver. The least-squares solver normalised each pivot row with
+``$value / $lead``, which Tcl does in integers when both are integers. The fits never saw it,
+because their matrices are doubles, but its test with a small integer system returned zeros.
+The row is now divided as doubles.
+
+.noise after .save. The latch deck saves only the latch outputs for its transient searches,
+and a .noise analysis after that found no data ("no data saved for Noise analysis"). The
+deck now says ``save all`` before its operating point and .noise.
+
+Noise in two simulators. The dnl bench runs its long ramp in Verilator and holds its first
+codes against Icarus. With the model's noise on they differed, for two reasons: ``$random``
+gives another sequence in each, and Icarus takes the unknown-to-0 steps of the controller's
+outputs at time 0 as falling edges, which drew extra samples before the first conversion.
+The model now draws from its own 64-bit xorshift and acts only from the first strobe on, and
+the first 32 codes of the ramp agree in both.
+
+Verilator reads a comment that starts with its own name as a directive, and stops on an
+unknown one. The model's comments avoid starting a line with it.

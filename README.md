@@ -12,9 +12,16 @@ and then senses against that same threshold, so its Vth and its mismatch cancel,
 cascode hands the packet to the integrating node. A mirrored P-type DDS stage on pfet_01v8_lvt
 refills the common charge that the N side takes. The first stage samples its input through
 bootstrapped lvt switches, so that the plates track at 1.62 V and -20 C. A latch per stage reads
-the node common mode and fires a trim unit. Stage 1 trims one way, stage 2 both ways around its
-own level (vcm2, 0.978 V). The second stage reads node 1 through source followers and carries
-the algorithm's gain of two as a doubled DAC charge.
+the node common mode and fires a trim unit. Stage 1 trims one way, with a unit that takes charge
+off its P refill, and stage 2 both ways around its own level (vcm2, 0.978 V). The second stage
+reads node 1 through source followers and carries the algorithm's gain of two as a doubled DAC
+charge.
+
+A real-number SystemVerilog model of the two stages and the quantizer (model/galmo_model.sv)
+drives the real controller, so its codes pass through the same decimator. Its parameters come
+from short block decks that each model bench runs at its own corner (scripts/characterise.tcl),
+and its noise is an estimate from .noise of each phase configuration. The datasheet is
+doc/datasheet.rst.
 
 ```
  vinp/vinn ──► galmo_int1 ──► node1± ──► galmo_follower ──► galmo_int2 ──► node2± ──► galmo_quant ──► t[2:0]
@@ -124,6 +131,12 @@ make test                       # unit tests, then the whole sign-off of both co
 
 `make typ` takes MODE (fast or fine) and VIN (differential input in volts, within +/-0.40).
 A fast conversion takes about 4 minutes of one thread, and a fine one is 3.5 times as long.
+`make model-check` runs the transfer bench at tt and prints the model against the
+transistors on the seven fast-mode points. `make sndr-long` sweeps the model's SNDR against
+amplitude in both modes and takes its fine-mode DNL from a ramp of 128 conversions a code at
+each corner, and writes doc/sndr_long.rst and doc/sndr_amplitude.csv. `make plots RUN="..."`
+draws the datasheet's figures from the files a sign-off run leaves (it installs gnuplot-nox
+from Debian's packages when gnuplot is missing).
 `make corners` runs the block and channel benches at tt, ss_cold and ff_hot. `make mc` runs
 offset1 over 30 fixed-seed samples and the common-mode hold of a fast conversion over 10 seeds
 at each corner (sweeps/mc.toml). `make crossed` runs each block's shortest bench at the crossed
@@ -141,8 +154,10 @@ Two whole clean-clone `.ci/run` of this revision took 31.3 and 32.8 minutes on 8
 and 219 core-minutes. Its longest processes are the three fine conversions, about 26 minutes each
 under the full load of the run.
 
-Other tools used: ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen and KLayout,
-Tcl 8.6 and GNU Make, with the SKY130 PDK under `$PDK_ROOT`.
+Other tools used: ngspice 45 with d_cosim, Icarus Verilog 13, Verilator 5 (the model's long
+records only; its first codes are held against Icarus's), Magic, netgen and KLayout,
+OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and its slang reader, Tcl 8.6 and GNU Make,
+with the SKY130 PDK under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -151,9 +166,11 @@ Tcl 8.6 and GNU Make, with the SKY130 PDK under `$PDK_ROOT`.
 | circuits/ | hand-written SPICE subcircuits, one block a file |
 | layout/ | the Magic script of the drawn first stage and its picture script |
 | rtl/ | the conversion controller and decimator, SystemVerilog |
+| model/ | the real-number model of the two stages and the quantizer, SystemVerilog |
+| flow/ | the controller's stock-flow configuration, constraints and flow hook |
 | benches/ | ngspice decks, the d_cosim wrapper and the shared harnesses |
-| scripts/ | Tcl measurement scripts |
-| tests/ | tcltest cases of the measurements, the decimator's Icarus test and the planted faults |
+| scripts/ | Tcl measurement scripts, the block characterisation, the model's benches and the flow script |
+| tests/ | tcltest cases of the scripts, the decimator's Icarus test and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | sweeps/ | configurations of the crossed-corner and mismatch runs, outside the sign-off |
-| doc/ | signals and timing, the design review table, crossed corners, mismatch, and notes on design failures |
+| doc/ | the datasheet and its figures, signals and timing, the design review table, crossed corners, mismatch, the model's long records, and notes on design failures |
