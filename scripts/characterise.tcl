@@ -15,13 +15,11 @@ namespace eval galmo::characterise {
     }
 }
 
-# Cycles of a sequence deck
-
 # Cycles of a sequence deck, each {vid m}: m units on the + half and 3 - m on the - half,
 # as in a conversion. A first cycle of one unit a half takes the preset switch's release.
 #
-# Stage 1 holds each input for a group of cycles, as the channel holds its input, and steps
-# through the four unit counts in the order that keeps the differential node nearest its
+# Stage 1 holds each input for a group of six cycles, as the channel holds its input: the
+# four unit counts and two more, in the order that keeps the differential node nearest its
 # preset level. Stage 2's input is node 1, which moves in every cycle of a conversion, so it
 # takes every input with every count and the largest step that stays inside its window.
 proc galmo::characterise::sequence {stage} {
@@ -273,15 +271,20 @@ proc galmo::characterise::sequence_deck {stage header netlist} {
 
 # Latch deck: the three quantizer thresholds and the two common-mode latch offsets,
 # each by bisection on the decision of one strobe
-proc galmo::characterise::latch_deck {header netlist} {
-    variable root
-    set searches {
+namespace eval galmo::characterise {
+    # output, knob, search range (V) and name of each bisection; 13 steps resolve 25 uV
+    variable searches {
         t2 vdm 0.02 0.11 q_vt2
         t1 vdm -0.03 0.03 q_vt1
         t0 vdm -0.11 -0.02 q_vt0
-        cm2hi vcs2 -0.05 0.05 cm2_offset
-        cm1hi vcs1 -0.05 0.05 cm1_offset
+        cm2hi vcs2 -0.1 0.1 cm2_offset
+        cm1hi vcs1 -0.1 0.1 cm1_offset
     }
+}
+
+proc galmo::characterise::latch_deck {header netlist} {
+    variable root
+    variable searches
     set deck "galmo latch characterisation: thresholds and common-mode offsets
 .include $header
 .include $netlist
@@ -327,7 +330,7 @@ set half = \"\$&halfv\"
 set lo = $low
 set hi = $high
 set iter = 0
-while \$iter < 12
+while \$iter < 13
   let mid = (\$lo + \$hi)/2
   set midv = \"\$&mid\"
   alterparam vdm = 0
@@ -731,6 +734,11 @@ proc galmo::characterise::stage_parameters {stage records noise_log loss_log} {
     # sense, and the P refill's), each referred through Cs/C_fg; the refill node's own ratio is
     # not measured, so the N side's stands in for it
     set noise [galmo::printed $noise_log {track_plates_v sense_fg_v sense_fgp_v}]
+    dict for {name value} $noise {
+        if {$value <= 0} {
+            error "stage $stage: $name is $value, so the switches and transfer devices make no noise in .noise"
+        }
+    }
     set tails [expr {2 * ([dict get $noise sense_fg_v] ** 2 + [dict get $noise sense_fgp_v] ** 2)}]
     set sampled [dict get $noise track_plates_v]
     dict set found s${stage}_noise [expr {sqrt($sampled ** 2 + $tails / $ratio ** 2)}]
@@ -754,6 +762,18 @@ proc galmo::characterise::jobs {header netlist} {
     return $jobs
 }
 
+# A bisection that ends at the edge of its range did not find its threshold
+proc galmo::characterise::searched {latches} {
+    variable searches
+    foreach {- - low high name} $searches {
+        set value [dict get $latches $name]
+        set margin [expr {0.001 * ($high - $low)}]
+        if {$value < $low + $margin || $value > $high - $margin} {
+            error "$name = $value is at the edge of its search range ($low to $high V)"
+        }
+    }
+}
+
 # The model's parameters from the logs of the jobs above, by job name
 proc galmo::characterise::parameters {logs} {
     variable sequences
@@ -764,6 +784,10 @@ proc galmo::characterise::parameters {logs} {
     }
 
     set latches [galmo::printed [dict get $logs latches] {q_vt0 q_vt1 q_vt2 cm1_offset cm2_offset q_noise}]
+    if {[dict get $latches q_noise] <= 0} {
+        error "the res_high_po ladder makes no noise in .noise"
+    }
+    searched $latches
     set found [dict merge $found $latches]
     # one threshold's share of the noise between the two outer taps
     dict set found q_noise [expr {[dict get $latches q_noise] / sqrt(2.0)}]

@@ -94,4 +94,14 @@ test printed-garbled {a value that is not a number fails} -body {
     galmo::printed "a = nan\n" {a}
 } -returnCodes error -match glob -result {a = 'nan' is not a number}
 
+foreach {name value} {low -0.0999 high 0.0999} {
+    test searched-edge-$name "a common-mode offset at the $name edge of its search fails" -body {
+        galmo::characterise::searched [dict create q_vt0 -0.0625 q_vt1 0.0 q_vt2 0.0625 cm1_offset 0.003 cm2_offset $value]
+    } -returnCodes error -match glob -result {cm2_offset = * is at the edge*}
+}
+
+test searched-inside {thresholds inside their ranges pass} -body {
+    galmo::characterise::searched [dict create q_vt0 -0.0625 q_vt1 0.0 q_vt2 0.0625 cm1_offset 0.003 cm2_offset 0.0497]
+} -result {}
+
 cleanupTests

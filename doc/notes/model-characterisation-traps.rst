@@ -25,3 +25,9 @@ the first 32 codes of the ramp agree in both.
 
 Verilator reads a comment that starts with its own name as a directive, and stops on an
 unknown one. The model's comments avoid starting a line with it.
+
+Search range of the common-mode latch. The latch deck found each common-mode latch's offset
+by bisection over +-50 mV, and stage 2's read 49.7 mV at ff_hot in a sign-off run (39.7 mV
+at tt), 0.3 mV inside the range. A value beyond it would have come out silently at the edge.
+The range is now +-100 mV with one more step, and a bisection that ends within 0.1 % of
+either edge of its range fails the characterisation.
