@@ -2,7 +2,7 @@ SNDR and DNL on the model
 ==========================
 
 These figures come from the model, with parameters from block runs of the extracted
-first stage and the other blocks' schematics at each corner (make sndr-long of ffc0e58). A coherent sine of
+first stage and the other blocks' schematics at each corner (make sndr-long of 06d5f5f). A coherent sine of
 512 conversions is swept in amplitude, and the DNL comes from a fine-mode ramp of
 524288 conversions (128 a code) with the model's noise on, at 12 bits.
 
