@@ -6,9 +6,9 @@ It digitises one correlated double sample of a pixel, held differentially around
 second-order incremental modulator: two dynamic double-sampling charge-transfer integrators
 with no OTA, a 2-bit flash quantizer and a matched-filter decimator. A pin selects a fast
 conversion of 32 modulator cycles or a fine one of 128, at a 10 MHz modulator clock. The
-analog blocks are hand-written SPICE on the kit's devices; the first integrator is drawn
-(doc/galmo_int1.png) and every figure below uses its extraction. The controller is
-synthesisable SystemVerilog on sky130_fd_sc_hd.
+analog blocks are hand-written SPICE on the kit's devices. The first integrator is drawn,
+and every figure below uses its extraction. The controller is synthesisable SystemVerilog
+on sky130_fd_sc_hd.
 
 Operation
 ---------
@@ -18,7 +18,7 @@ P cycles (32 fast, 128 fine). In every cycle the first stage takes the held inpu
 fed-back DAC level, the second stage takes node 1 less twice the DAC level, and the three
 latches compare node 2 with -62.5, 0 and +62.5 mV. The controller weights each decision
 y[k] = 2 t[k] - 3 by the matched-filter weight c[k] and sums them into ``code``, which is
-valid for one clock after cycle P + 1. The input estimate is
+valid for one clock after cycle P + 1. The input estimate is::
 
     s = (1/6 V) * code / S,  S = 1,674,992 (fast) or 1,717,812,160 (fine)
 
@@ -82,9 +82,9 @@ corners judged              tt (1.8 V, 27 C); ss_cold (ss, 1.62 V, -20 C, res an
 Results
 -------
 
-Every figure in the table comes from the clean-clone sign-off run named above it
+Every figure in the table comes from the clean-clone ``.ci/run`` of a4ba43e
 (``signoff run signoff/galmo.toml``), with the first stage simulated from its C-only
-extraction and the other blocks from their hand-written SPICE; signoff's own tables call
+extraction and the other blocks from their hand-written SPICE. signoff's own tables call
 that mix "schematic". The rows of the transfer, conversions, gain, offset, loss and power are
 on transistors with the controller in d_cosim. The SNDR, DNL and agreement rows use the model,
 whose parameters come from block runs at the same corner, and whose noise is an estimate from
@@ -118,8 +118,8 @@ the cycle's unit counts, and adds the trim's own terms and a memory of the input
 common mode has its own three-term update, which fires the trims as the channel does. Every
 parameter comes from block decks run at the bench's corner (scripts/characterise.tcl): a
 sequence of 31 cycles for stage 1 and 21 for stage 2 with each step read, a loss deck of
-two 8-cycle runs for each stage, the latch thresholds and common-mode offsets by bisection, and .noise of the track and
-sense configurations. The model's noise is an estimate from that .noise (devices are silent in
+two 8-cycle runs for each stage, the latch thresholds and common-mode offsets by bisection,
+and .noise of the track and sense configurations. The model's noise is an estimate from that .noise (devices are silent in
 a transient run): 1.32 mV per cycle at the first stage's input at tt, mostly from the four
 transfer tails, each referred through C_fg/Cs, which the characterisation measures at 0.16.
 
@@ -141,10 +141,10 @@ noise estimate and misses 66 dB at tt and ff_hot; fast mode meets 56 dB at every
 
 The dnl bench converts a fine-mode ramp over +-0.40 V with the model's noise on, 32
 conversions a 12-bit code, and takes the DNL from the histogram. At that count each code
-carries about 0.15 LSB rms of counting scatter, so the bench's figure (0.72 LSB at tt) is an
-upper bound; ``make sndr-long`` counts 128 a code and reads 0.79, 0.62 and 0.29 LSB at tt,
-ss_cold and ff_hot, so part of it at tt is the transfer's own code density where the noise
-dithers least.
+carries about 0.15 LSB rms of counting scatter, which the bench's figure includes.
+``make sndr-long`` counts 128 a code and reads 0.79, 0.62 and 0.29 LSB at tt, ss_cold and
+ff_hot, so at tt most of the figure is the transfer's own code density rather than
+counting scatter.
 
 .. figure:: dnl.png
 

@@ -36,8 +36,8 @@ doc/datasheet.rst.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of 7efe07a (`signoff run
-signoff/int1.toml` and `signoff run signoff/galmo.toml`), with the controller running in d_cosim
+Every figure below comes from the clean-clone `.ci/run` of a4ba43e (`signoff run
+signoff/int1.toml` and `signoff run signoff/galmo.toml`, SIGNOFF OPEN), with the controller running in d_cosim
 and the switches driven by galmo_drivers. The first stage is the drawn core, simulated from its
 C-only extraction in every bench; the other blocks are hand-written SPICE with junction areas.
 signoff's tables call a row on this mix "schematic", because five of the six blocks are. The
@@ -50,17 +50,17 @@ its plots.
 | One fast conversion of +0.40 V (conversion_typ) | within +/-0.25 % FS | -0.054 % FS | | | convert_typ |
 | Analog power (power_typ) | at most 150 uW | 143.9 uW | | | convert_typ |
 | Fast-mode INL, 7 points (fast_inl) | at most 0.1 % FS | 0.020 % FS | 0.034 % FS | 0.021 % FS | transfer |
-| Model against transistors, 7 points (model_agreement) | at most 0.1 % FS | 0.180 % FS | 0.116 % FS | 0.247 % FS | transfer |
+| Model against transistors, 7 points (model_agreement) | at most 0.1 % FS | 0.180 % FS | 0.102 % FS | 0.247 % FS | transfer |
 | One fine conversion of -0.30 V (conversion_fine) | within +/-0.5 % FS | +0.122 % FS | -0.049 % FS | -0.223 % FS | convert_fine |
 | First-stage gain error (int1_gain_error), extracted | within +/-2 % | +1.44 % | +1.75 % | -1.12 % | integrator1 (both configurations) |
 | First-stage offset sigma, 30 samples (int1_offset_sigma) | at most 1.5 mV | 1.62 mV | | | offset1 |
 | Node loss per cycle at 85 C (int1_loss_85c) | at most 0.05 % | 0.075 % | 0.081 % | 0.079 % | loss1 |
 | Fine-mode SNDR, model (sndr_fine) | at least 66 dB | 65.4 dB | 66.4 dB | 62.9 dB | sndr |
-| Fast-mode SNDR, model (sndr_fast) | at least 56 dB | 58.6 dB | 58.8 dB | 57.1 dB | sndr |
+| Fast-mode SNDR, model (sndr_fast) | at least 56 dB | 58.6 dB | 58.9 dB | 57.1 dB | sndr |
 | Fine-mode SNDR, model, stretch (sndr_fine_72) | at least 72 dB | 65.4 dB | 66.4 dB | 62.9 dB | sndr |
 | Fine-mode DNL at 12 bits, model, stretch (dnl_fine_12b) | at most 0.5 LSB | 0.72 LSB | 0.57 LSB | 0.58 LSB | dnl |
 | Controller bench: checks, failures, unknown outputs after reset | at least 1000, 0, 0 | 229292, 0, 0 | | | controller (Icarus) |
-| Stock flow: violations; setup and hold slack, slow and fast, 5 % derate | 0; at least 0 ns | @FLOW@ | | | flow |
+| Stock flow: violations; setup and hold slack at slow, then at fast, 5 % derate | 0; at least 0 ns | 0; 0.032, 0.133; 1.468, 0.214 ns | | | flow |
 
 The channel meets its conversion, linearity, power and fast-mode SNDR rows at all three
 corners, the controller passes its bench and reset test, and the controller goes through the
@@ -166,9 +166,11 @@ part of this repository. It judges every row of the specification, and only a ru
 line is SIGNOFF PASS is signed off. Items that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, so a run with open items ends in SIGNOFF OPEN.
 
-Two whole clean-clone `.ci/run` of this revision took 31.3 and 32.8 minutes on 8 cores, 213
-and 219 core-minutes. Its longest processes are the three fine conversions, about 26 minutes each
-under the full load of the run.
+The clean-clone `.ci/run` of a4ba43e took 73.2 minutes on 8 cores (499 core-minutes), against
+the 30 minutes the project aims at (signoff/pending, ci_time). Each model bench characterises
+the blocks at its own corner, which adds about nine block characterisations and three more in
+the circuit fault, and the three fine conversions still run about 26 minutes each under the
+full load.
 
 Other tools used: ngspice 45 with d_cosim, Icarus Verilog 13, Verilator 5 (the model's long
 records only; its first codes are held against Icarus's), Magic, netgen and KLayout,
