@@ -119,9 +119,10 @@ common mode has its own three-term update, which fires the trims as the channel 
 parameter comes from block decks run at the bench's corner (scripts/characterise.tcl): a
 sequence of 31 cycles for stage 1 and 21 for stage 2 with each step read, a loss deck of
 two 8-cycle runs for each stage, the latch thresholds and common-mode offsets by bisection,
-and .noise of the track and sense configurations. The model's noise is an estimate from that .noise (devices are silent in
-a transient run): 1.32 mV per cycle at the first stage's input at tt, mostly from the four
-transfer tails, each referred through C_fg/Cs, which the characterisation measures at 0.16.
+and .noise of the track and sense configurations. The model's noise is an estimate from
+that .noise, because devices are silent in a transient run: 1.32 mV per cycle at the first
+stage's input at tt (1.13 and 1.53 mV at ss_cold and ff_hot), mostly from the four transfer
+tails, each referred through C_fg/Cs, which the characterisation measures at 0.16.
 
 SNDR and DNL
 ------------

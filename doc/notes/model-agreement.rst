@@ -22,16 +22,18 @@ node range (0.2 V) is too small to tell the loss from the levels, and a fitted l
 -0.34 % per cycle alone moved the fast gain by about 0.6 %. The loss now comes from a short
 deck of its own (8 cycles after a step, two runs of opposite sign, as loss1 does), which
 gave 0.051 % per cycle for stage 1 and 0.029 % for stage 2. Two more terms were found in
-the residue: the N trim unit sits on f_g, so the cycles where it fires go through the
+the residue: the N trim unit sat on f_g, so the cycles where it fired went through the
 transfer's curvature with a 1.4 % larger gain (trim_gain), and a change of input between
-cycles leaves a memory of about 0.4 % of the change in the next step. With these the fit's residue fell from
-0.55 to 0.14 mV and the agreement to 0.34 % FS.
+cycles leaves a memory of about 0.4 % of the change in the next step. With these the fit's
+residue fell from 0.55 to 0.14 mV and the agreement to 0.34 % FS.
 
 Third attempt: the stage-1 sequence changed its input in every cycle, which a held input
 never does. It now holds each of five inputs for six cycles that step through all four
 unit counts (inputs of +-0.3 V, so that the node stays inside 0.2 V), and stage 2's node 1
 moves in ticks 12 to 15 of the cycle before, as stage 1's sense moves it. The agreement
-came to 0.18 % FS (signoff sim transfer at tt of the working tree, build/try_transfer):
+came to 0.18 % FS (signoff sim transfer at tt of the working tree, build/try_transfer;
+the clean-clone run of a4ba43e, with the trim moved to the P refill, reads 0.180, 0.102 and
+0.247 % FS at tt, ss_cold and ff_hot):
 the model reads the fast gain 0.37 % higher than the transistors, and the points scatter
 by about 0.7 mV about that line.
 
