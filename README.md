@@ -152,7 +152,8 @@ transistors on the seven fast-mode points. `make sndr-long` sweeps the model's S
 amplitude in both modes and takes its fine-mode DNL from a ramp of 128 conversions a code at
 each corner, and writes doc/sndr_long.rst and doc/sndr_amplitude.csv. `make plots RUN="..."`
 draws the datasheet's figures from the files a sign-off run leaves (it installs gnuplot-nox
-from Debian's packages when gnuplot is missing).
+from Debian's packages when gnuplot is missing). `make results RUN="..."` writes the datasheet's
+table of rows, doc/results.rst, from the same run's values.csv.
 `make corners` runs the block and channel benches at tt, ss_cold and ff_hot. `make mc` runs
 offset1 over 30 fixed-seed samples and the common-mode hold of a fast conversion over 10 seeds
 at each corner (sweeps/mc.toml). `make crossed` runs each block's shortest bench at the crossed
