@@ -39,7 +39,7 @@ test: unit
 	signoff run $(CONFIG)
 
 corners: all
-	for bench in integrator1 integrator2 loss1 transfer convert_typ convert_fine; do \
+	for bench in integrator1 packet_sweep integrator2 loss1 transfer convert_typ convert_fine; do \
 	    signoff sim $(CONFIG) $$bench --corner $(CORNERS) || exit 1; \
 	done
 

@@ -1,24 +1,8 @@
-galmo int1 transfer gain, DAC ratio, refill ends and packet sweep
+galmo int1 transfer gain, DAC ratio and refill ends
 .param vid=0.0833333 np2=0 np1=1 np0=1 nn2=0 nn1=1 nn0=1 ntrim=0 nstep=1
 .param tk=6.25n tc=100n npre=3
 
-* held differential input
-vsp sp 0 pwl(0 0.9 2n {0.9+vid/2})
-vsn sn 0 pwl(0 0.9 2n {0.9-vid/2})
-rsp sp vinp 2k
-rsn sn vinn 2k
-
-* background and refill step
-vstep c_step 0 pulse(0 {vdig*nstep} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
-
-* unit enables, ticks 8 to 15
-vdp2 c_dacp2 0 pulse(0 {vdig*np2} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
-vdp1 c_dacp1 0 pulse(0 {vdig*np1} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
-vdp0 c_dacp0 0 pulse(0 {vdig*np0} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
-vdn2 c_dacn2 0 pulse(0 {vdig*nn2} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
-vdn1 c_dacn1 0 pulse(0 {vdig*nn1} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
-vdn0 c_dacn0 0 pulse(0 {vdig*nn0} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
-vtrim c_trim 0 pulse(0 {vdig*ntrim} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
+.include benches/int1_held.inc
 
 * thermal voltage, a measurement constant for the saturation margins
 bthermal ut 0 v={8.617e-5*(temper+273.15)}
@@ -53,7 +37,6 @@ let plate_err = vector(2)
 let ends = vector(36)
 let vcasp_v = vector(1)
 let ut_v = vector(1)
-let sweep = vector(7)
 foreach i 1 2 3 4
   alterparam vid = $run_vid[$i]
   alterparam np2 = $run_np2[$i]
@@ -120,31 +103,6 @@ foreach i 1 2 3 4
   end
 end
 
-* packet sweep of the + half above the background, refill on
-alterparam vid = 0
-alterparam np2 = 0
-alterparam ntrim = 0
-alterparam nn1 = 0
-alterparam nn0 = 0
-set sweep_units = ( 0 0 1 2 3 3 3 )
-set sweep_vid = ( 0 0.1 0 0 0 0.4 1.0 )
-set sweep_fc = ( 0 15 50 100 150 210 300 )
-foreach i 1 2 3 4 5 6 7
-  let u = $sweep_units[$i]
-  let on0 = u ge 1
-  let on1 = u ge 2
-  let on2 = u ge 3
-  alterparam np0 = $&on0
-  alterparam np1 = $&on1
-  alterparam np2 = $&on2
-  alterparam vid = $sweep_vid[$i]
-  reset
-  tran 0.5n 400n 0 0.5n
-  meas tran sw0 find v(node1p) at=297n
-  meas tran sw1 find v(node1p) at=397n
-  let const.sweep[$i - 1] = (sw0 - sw1)*cint*1e15 - $sweep_fc[$i]
-end
-
 setplot const
 let g0 = 0.3e-12/cint
 let gain = -(step_diff[0] - step_diff[1])/0.1666667
@@ -186,12 +144,6 @@ let n_end_step_mv = vecmax(n_steps)*1000
 let p_end_step_mv = vecmax(p_steps)*1000
 let p_margin_mv = vecmin(margins)*1000
 
-let sweep_q15_fc = sweep[1] - sweep[0]
-let sweep_q50_fc = sweep[2] - sweep[0]
-let sweep_q100_fc = sweep[3] - sweep[0]
-let sweep_q150_fc = sweep[4] - sweep[0]
-let sweep_q210_fc = sweep[5] - sweep[0]
-let sweep_q300_fc = sweep[6] - sweep[0]
 
 echo "gain_error_pct = $&gain_error_pct"
 echo "plate_error_mv = $&plate_error_mv"
@@ -212,11 +164,5 @@ echo "p_spill_end_v = $&p_spill_end_v"
 echo "p_sense_end_v = $&p_sense_end_v"
 echo "p_end_step_mv = $&p_end_step_mv"
 echo "p_end_ua = $&p_end_ua"
-echo "sweep_q15_fc = $&sweep_q15_fc"
-echo "sweep_q50_fc = $&sweep_q50_fc"
-echo "sweep_q100_fc = $&sweep_q100_fc"
-echo "sweep_q150_fc = $&sweep_q150_fc"
-echo "sweep_q210_fc = $&sweep_q210_fc"
-echo "sweep_q300_fc = $&sweep_q300_fc"
 .endc
 .end
