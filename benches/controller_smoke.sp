@@ -213,5 +213,9 @@ let trim2_overlap_ns = mean(weighted_both)*length(weighted_both)*1e9
 let trim2_either_ns = mean(weighted_either)*length(weighted_either)*1e9
 echo "trim2_overlap_ns = $&trim2_overlap_ns"
 echo "trim2_either_ns = $&trim2_either_ns"
+
+* run cost: wall time, then ngspice's processor ticks (stat fields 14 and 15)
+rusage totalcputime
+shell cat /proc/"$$"/stat
 .endc
 .end

@@ -95,5 +95,9 @@ echo "follower_settle_pct = $&follower_settle_pct"
 echo "follower_gain_tran = $&follower_gain_tran"
 echo "node1_kick_peak_fc = $&node1_kick_peak_fc"
 echo "node1_kick_net_fc = $&node1_kick_net_fc"
+
+* run cost: wall time, then ngspice's processor ticks (stat fields 14 and 15)
+rusage totalcputime
+shell cat /proc/"$$"/stat
 .endc
 .end

@@ -164,5 +164,9 @@ echo "p_spill_end_v = $&p_spill_end_v"
 echo "p_sense_end_v = $&p_sense_end_v"
 echo "p_end_step_mv = $&p_end_step_mv"
 echo "p_end_ua = $&p_end_ua"
+
+* run cost: wall time, then ngspice's processor ticks (stat fields 14 and 15)
+rusage totalcputime
+shell cat /proc/"$$"/stat
 .endc
 .end

@@ -116,5 +116,9 @@ echo "trim_duty = $&trim_duty"
 echo "node2_cm_min = $&node2_cm_min"
 echo "node2_cm_max = $&node2_cm_max"
 echo "fg_min = $&fg_min"
+
+* run cost: wall time, then ngspice's processor ticks (stat fields 14 and 15)
+rusage totalcputime
+shell cat /proc/"$$"/stat
 .endc
 .end

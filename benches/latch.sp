@@ -131,5 +131,9 @@ let latch_energy_fj = -1e15*qsup*$half
 let latch_idle_na = -1e9*iidle/2
 echo "latch_energy_fj = $&latch_energy_fj"
 echo "latch_idle_na = $&latch_idle_na"
+
+* run cost: wall time, then ngspice's processor ticks (stat fields 14 and 15)
+rusage totalcputime
+shell cat /proc/"$$"/stat
 .endc
 .end

@@ -30,5 +30,9 @@ echo "offset_mv = $&offset_mv"
 echo "node1_cm_min = $&node1_cm_min"
 echo "node1_cm_max = $&node1_cm_max"
 echo "fg_min = $&fg_min"
+
+* run cost: wall time, then ngspice's processor ticks (stat fields 14 and 15)
+rusage totalcputime
+shell cat /proc/"$$"/stat
 .endc
 .end

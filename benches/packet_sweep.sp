@@ -46,5 +46,9 @@ echo "sweep_q100_fc = $&sweep_q100_fc"
 echo "sweep_q150_fc = $&sweep_q150_fc"
 echo "sweep_q210_fc = $&sweep_q210_fc"
 echo "sweep_q300_fc = $&sweep_q300_fc"
+
+* run cost: wall time, then ngspice's processor ticks (stat fields 14 and 15)
+rusage totalcputime
+shell cat /proc/"$$"/stat
 .endc
 .end

@@ -115,5 +115,9 @@ echo "quant_kick_tick7_fc = $&quant_kick_tick7_fc"
 echo "quant_kick_tick12_fc = $&quant_kick_tick12_fc"
 echo "quant_kick_diff12_fc = $&quant_kick_diff12_fc"
 echo "quant_tap_kick_mv = $&quant_tap_kick_mv"
+
+* run cost: wall time, then ngspice's processor ticks (stat fields 14 and 15)
+rusage totalcputime
+shell cat /proc/"$$"/stat
 .endc
 .end

@@ -6,14 +6,81 @@ specification's 0.05 %, while node 1's common mode fell from 0.92 to 0.70 V beca
 the bench fired the trim on a fixed pattern. loss1 now fires the trim as the controller
 does. The common-mode latch decides at the strobe, a flop takes its output at the start
 of spill, and the trim steps with the background (XSPICE bridges, a d_dff and a d_and in
-the testbench, ahead of galmo_drivers). The run is 32 cycles after the input step, and
-loss1 prints the trim duty and the node common mode over those cycles.
+the testbench, ahead of galmo_drivers). The run counts 16 cycles after the input step,
+and loss1 prints the trim duty and the node common mode over those cycles.
 
 With the trim closed around the latch, the common mode stays between 0.86 and 0.91 V
 after each sense at ff_hot (build/int1/loss64.sp, first 20 cycles), and the trim fires
 in 25 to 60 % of the cycles at the three corners. Over 64 cycles the same circuit gave
 0.1045 % against 0.0979 % over 32 (build/int1/loss64.sp against
-build/int1/loss_ff_hot_c), so 32 cycles are kept.
+build/int1/loss_ff_hot_c), so 32 cycles were kept at that time. That count is replaced
+by the fit below.
+
+Counting the steady decay
+-------------------------
+
+The bench used to compare the node difference at the end of the step's own cycle
+(cycle 3) with the one 32 cycles later. About 0.4 % of the step's packet still arrives
+in cycle 4, and that late charge cancelled part of the decay, so the count read low.
+loss1 now records the node difference after every sense, from cycle 2 to the last, and
+fits a straight line to its logarithm from cycle 5, two cycles after the step, to the
+end of the run. The fit covers a whole number of pairs of cycles, because the decay
+alternates with the unit pattern (a second unit in odd cycles). loss_pct_per_cycle is
+1 - exp(slope) in percent, and the count is still set by ``let cycles``.
+
+deferred_pct is the change of the node difference from cycle 3 to cycle 4 with cycle 4's
+own decay added back, in percent of the step's packet (the change from cycle 2 to
+cycle 3). Cycle 4's decay is the mean of the later even cycles, which share its phase of
+the unit pattern. Without that correction the late charge reads about 0.12 % of a
+packet lower at ff_hot (0.416 % as a plain difference).
+
+The fitted rate falls slowly through the run as the trim loop settles node 1's common
+mode, so a shorter count reads high and never low. From the per-sense records of the
+32-cycle runs:
+
+=========  =========  =========  =========  =========
+Corner     8 cycles   12 cycles  16 cycles  32 cycles
+=========  =========  =========  =========  =========
+tt         0.0992     0.0976     0.0960     0.0928
+ss_cold    0.1096     0.1080     0.1068     0.1023
+ff_hot     0.0999     0.0979     0.0968     0.0948
+=========  =========  =========  =========  =========
+
+(% a cycle at 85 C, runs build/loss/tt32, ss32 and ff32.) Sixteen cycles stay within
+0.005 %/cycle of the 32-cycle fit at every corner, where 12 cycles miss that by
+0.0007 at ss_cold, so loss1 now counts 16 cycles. The deck still works with a shorter
+count: 8 cycles at tt gave 0.0992 % and 0.613 % (build/loss/tt8).
+
+A 1 ns step limit in place of 0.5 ns moved the 32-cycle figure at ff_hot from 0.0948
+to 0.0950 and the deferred part from 0.535 to 0.525 %, and saved no time (1060 s of
+processor time against 1035 s), because the switching edges set the step, not the
+limit (build/loss/ff32_step1n). The bench keeps 0.5 ns. With reltol = 1e-5 and a
+0.25 ns limit, 12 cycles at ff_hot gave 0.0979 % and 0.548 % against 0.0979 % and
+0.542 % at the bench's settings (build/loss/ff12_tight against build/loss/ff12), so the
+bench's tolerances are converged for this figure.
+
+Every figure here is from ``signoff sim signoff/galmo.toml loss1`` (the first stage
+extracted, its drivers, bias and loads as schematics) at 85 C, or from ngspice run
+directly on a copy of such a run's deck for the step and tolerance checks. The row's
+figure is now:
+
+=========  ============  ==============  ============  ==============
+Corner     Steady decay  Deferred        Old count     Processor time
+           (% a cycle)   (% of packet)   (% a cycle)   (s)
+=========  ============  ==============  ============  ==============
+tt         0.0960        0.607           0.0754        617
+ss_cold    0.1068        0.733           0.0808        576
+ff_hot     0.0968        0.538           0.0792        579
+=========  ============  ==============  ============  ==============
+
+The steady decay and the deferred part come from
+``signoff sim signoff/galmo.toml loss1 --corner tt,ss_cold,ff_hot -j 2 --out
+build/loss/final16``. The old count is the former figure, 1 - (D35/D3)^(1/32) with Dn
+the node difference after the sense of cycle n, read from the per-sense records of the
+32-cycle runs build/loss/tt32, ss32 and ff32, which took 1051, 958 and 1035 s of
+processor time. The row reads 0.02 to 0.03 % a cycle worse than before, as expected,
+and stays missed. The deferred part is five to seven times the architecture's limit
+for a complete transfer, 0.1 % of a packet.
 
 Mechanism
 ---------

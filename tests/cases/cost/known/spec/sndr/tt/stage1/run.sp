@@ -1,0 +1,1 @@
+galmo stage 1 characterisation
