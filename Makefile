@@ -91,7 +91,7 @@ plots:
 	    -transfer $(PLOT_SPEC)/transfer/tt/transfer.csv \
 	    -spectrum $(PLOT_SPEC)/sndr/tt/spectrum_fine.csv \
 	    -amplitude doc/sndr_amplitude.csv \
-	    -dnl $(PLOT_SPEC)/dnl/tt/dnl.csv
+	    -dnl $(PLOT_SPEC)/sndr/tt/dnl.csv
 
 # the datasheet's table of rows from the same run's values.csv
 results:

@@ -20,13 +20,18 @@ vstart start 0 pwl(0 0 {tstart} 0 {tstart + 2n} {vdig} {tstart + 10n} {vdig} {ts
 .save v(xchannel.node1p) v(xchannel.node1n) v(xchannel.node2p) v(xchannel.node2n)
 .save v(xchannel.preset) v(xchannel.trim1) v(xchannel.trim2) v(xchannel.trim2_up)
 .save v(xchannel.xint2.vmp) v(xchannel.xint2.vmn)
-* KLU runs this netlist about 1.6 times faster than the default solver
-.option klu
+* KLU runs this netlist about 1.6 times faster than the default solver. The default reltol
+* leaves the last decisions of a conversion to the solver's error (channel-step-control.rst).
+.option klu reltol=3e-4
 .tran 1n {tstop}
 
 .control
 set num_threads=1
+* XSPICE lowers trtol to 1 for the whole circuit when it holds a code model, so we put back
+* SPICE's 7
+set xtrtol=7
 run
+rusage totiter traniter tranpoints accept rejected time trantime tranloadtime transolvetime
 
 let vin_value = v(vinset)[0]
 echo "vin = $&vin_value"
@@ -107,4 +112,8 @@ let trim2_up_duty = 2*trim2_up_level/v(vdig)[0]
 echo "trim1_duty = $&trim1_duty"
 echo "trim2_duty = $&trim2_duty"
 echo "trim2_up_duty = $&trim2_up_duty"
+
+* run cost: wall time, then ngspice's processor ticks (stat fields 14 and 15)
+rusage totalcputime
+shell cat /proc/"$$"/stat
 .endc
