@@ -31,9 +31,9 @@ module galmo_model (
   // u = (input difference) + wp[units on the + half] - wn[units on the - half]. When its N trim
   // fires, the trim unit on f_g scales that step by 1 + trim_gain and adds trim_step. A change
   // of the input since the last cycle adds memory times that change (the followers' settling
-  // for stage 2). Its common mode moves by drift - cm_loss (cm - level), less cm_trim when the
-  // trim fires.
-  real gain[2], cubic[2], loss[2], trim_step[2], trim_gain[2], memory[2];
+  // for stage 2). A share deferral of each cycle's packet arrives in the next cycle instead.
+  // Its common mode moves by drift - cm_loss (cm - level), less cm_trim when the trim fires.
+  real gain[2], cubic[2], loss[2], trim_step[2], trim_gain[2], memory[2], deferral[2];
   real wp[2][4], wn[2][4];
   real drift[2], cm_trim[2], cm_loss[2], noise[2];
   real vt[3], q_noise;
@@ -79,6 +79,7 @@ module galmo_model (
       trim_step[stage] = param({prefix, "trim"});
       trim_gain[stage] = param({prefix, "trim_gain"});
       memory[stage]    = param({prefix, "memory"});
+      deferral[stage]  = param({prefix, "deferral"});
       drift[stage]     = param({prefix, "cm_drift"});
       cm_trim[stage]   = param({prefix, "cm_trim"});
       cm_loss[stage]   = param({prefix, "cm_loss"});
@@ -127,17 +128,20 @@ module galmo_model (
 
   // Integrating nodes: difference and common mode of each stage, V
 
-  real difference[2], common[2], last_signal[2];
+  real difference[2], common[2], last_signal[2], late[2];
   real input_held, node1_read;
   logic [2:0] units_plus[2], units_minus[2];
   logic trim_held[2];
 
   task automatic transfer(input int stage, input real signal);
-    real u, step;
+    real u, packet, step;
     u = signal + wp[stage][count(units_plus[stage])] - wn[stage][count(units_minus[stage])];
-    step = gain[stage] * (u + cubic[stage] * u * u * u);
+    packet = gain[stage] * (u + cubic[stage] * u * u * u);
+    step = packet;
     if (trim_held[stage])
       step = step * (1.0 + trim_gain[stage]) + trim_step[stage];
+    step += deferral[stage] * (late[stage] - (trim_held[stage] ? packet * (1.0 + trim_gain[stage]) : packet));
+    late[stage] = packet;
     step += memory[stage] * (last_signal[stage] - signal);
     last_signal[stage] = signal;
     difference[stage] += step - loss[stage] * difference[stage];
@@ -165,6 +169,7 @@ module galmo_model (
     for (int stage = 0; stage < 2; stage++) begin
       difference[stage] = 0.0;
       common[stage] = level[stage];
+      late[stage] = 0.0;
     end
     last_signal[0] = vin;
     last_signal[1] = 0.0;

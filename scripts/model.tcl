@@ -150,14 +150,35 @@ proc galmo::model::convert_fast {binary folder params seed conversions} {
 proc galmo::model::parameter_files {folder logs} {
     set parameters [galmo::characterise::parameters $logs]
     galmo::characterise::write_parameters [file join $folder model.params] $parameters
-    foreach name {s1_noise s2_noise s1_gain s2_gain s1_cubic s2_cubic s1_loss s2_loss} {
-        puts [format "%s = %.6g" $name [dict get $parameters $name]]
+    foreach stage {1 2} {
+        set prefix s$stage
+        # stage 2's refill ratio is the N side's stand-in, so it is not printed
+        foreach name [lrange {gain cubic cs_over_cfg cs_over_cfgp} 0 end-[expr {$stage - 1}]] {
+            puts [format "%s_%s = %.6g" $prefix $name [dict get $parameters ${prefix}_$name]]
+        }
+        foreach {name key scale} {noise_mv noise 1e3 fit_rms_mv rms 1e3 loss_pct loss 1e2 deferred_pct deferred 1e2 deferral_pct deferral 1e2} {
+            puts [format "%s_%s = %.6g" $prefix $name [expr {$scale * [dict get $parameters ${prefix}_$key]}]]
+        }
     }
     foreach name {s1_noise s2_noise q_noise} {
         dict set parameters $name 0.0
     }
     galmo::characterise::write_parameters [file join $folder model_quiet.params] $parameters
     return [list [file join $folder model.params] [file join $folder model_quiet.params]]
+}
+
+# A copy of a parameter file with some values replaced, each name required
+proc galmo::model::changed {source path changes} {
+    set lines [split [string trim [galmo::slurp $source]] \n]
+    dict for {name value} $changes {
+        set index [lsearch -glob $lines "$name *"]
+        if {$index < 0} {
+            error "parameter $name is not in $source"
+        }
+        lset lines $index [format "%s %.10g" $name $value]
+    }
+    galmo::spit $path "[join $lines \n]\n"
+    return $path
 }
 
 # A characterisation at the bench's corner, and the model's parameter files from it

@@ -1,6 +1,5 @@
 # SNDR against input amplitude in both modes and the fine-mode DNL at 12 bits, on the model
 source [file join [file dirname [info script]] sndr.tcl]
-source [file join [file dirname [info script]] dnl.tcl]
 
 namespace eval galmo::sndr_long {
     # amplitudes as a share of the full 0.8 V peak-to-peak differential

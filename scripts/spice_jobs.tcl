@@ -1,6 +1,9 @@
-# Concurrent single-thread ngspice runs for the command benches
+# Single-thread ngspice runs for the command benches, from a pool
 
-namespace eval galmo {}
+namespace eval galmo {
+    # Sign-off gives each bench run one core and never runs more ngspice processes than cores
+    variable pool_size 1
+}
 
 proc galmo::required {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -34,9 +37,12 @@ proc galmo::bench_text {root bench harness} {
 }
 
 proc galmo::job_done {name channel} {
+    variable job_places
+    variable job_spans
     variable job_logs
     variable job_failures
     variable jobs_running
+    variable job_started
     append job_logs($name) [read $channel]
     if {![eof $channel]} {
         return
@@ -45,37 +51,64 @@ proc galmo::job_done {name channel} {
     if {[catch {close $channel} message]} {
         lappend job_failures "$name: [string range $message 0 200]"
     }
+    lappend job_spans [list $name $job_started($name) [clock milliseconds]]
+    set seconds [expr {([clock milliseconds] - $job_started($name)) / 1000.0}]
+    spit [file join $job_places($name) run.log] $job_logs($name)
+    spit [file join $job_places($name) run.time] "$seconds\n"
     incr jobs_running -1
 }
 
-# Each job is a folder name and a deck text. ngspice runs once in each folder,
-# all at once, and the logs come back as a dict by folder name.
+proc galmo::job_start {name place} {
+    variable job_places
+    variable job_logs
+    variable jobs_running
+    variable job_started
+    set job_logs($name) ""
+    set job_places($name) $place
+    set job_started($name) [clock milliseconds]
+    set channel [open "|sh -c [list "cd '$place' && exec ngspice -b run.sp"] 2>@1" r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list galmo::job_done $name $channel]
+    incr jobs_running
+}
+
+# Each job is a folder name and a deck text. ngspice runs once in each folder, at most
+# pool_size at a time in the order given, and the logs come back as a dict by folder name.
+# Each folder gets its run.log and wall time in seconds (run.time) as its run ends, so
+# that a bench stopped by its time-out still leaves the runs it finished.
 proc galmo::run_spice {folder jobs root} {
+    variable pool_size
+    variable job_places
     variable job_logs
     variable job_failures
     variable jobs_running
+    variable job_started
     array unset job_logs
+    array unset job_started
+    array unset job_places
+    variable job_spans {}
     set job_failures {}
     set jobs_running 0
 
+    set waiting {}
     foreach {name deck} $jobs {
         set place [file join $folder $name]
         file mkdir $place
         spit [file join $place run.sp] $deck
         spit [file join $place .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nsetcs sourcepath = ( \$sourcepath '$root' )\n"
-        set job_logs($name) ""
-        set channel [open "|sh -c [list "cd '$place' && exec ngspice -b run.sp"] 2>@1" r]
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list galmo::job_done $name $channel]
-        incr jobs_running
+        lappend waiting $name $place
     }
-    while {$jobs_running > 0} {
+    while {[llength $waiting] > 0 || $jobs_running > 0} {
+        if {[llength $waiting] > 0 && $jobs_running < $pool_size} {
+            job_start {*}[lrange $waiting 0 1]
+            set waiting [lrange $waiting 2 end]
+            continue
+        }
         vwait galmo::jobs_running
     }
 
     set logs {}
     foreach {name deck} $jobs {
-        spit [file join $folder $name run.log] $job_logs($name)
         dict set logs $name $job_logs($name)
     }
     if {[llength $job_failures] > 0} {

@@ -26,13 +26,15 @@ proc run_transfer {} {
     set header [galmo::required SIGNOFF_HEADER]
     set netlist [galmo::required SIGNOFF_NETLIST]
 
-    # the seven conversions and the block characterisation, side by side
+    # The characterisation and its fits come ahead of the seven conversions, so that a
+    # deck or fit that fails stops the bench early
+    set logs [galmo::run_spice $folder [galmo::characterise::jobs $header $netlist] $root]
+    lassign [galmo::model::parameter_files $folder $logs] - quiet
     set jobs {}
     foreach vin $inputs index [lsearch -all $inputs *] {
         lappend jobs point$index [point_deck $vin]
     }
-    set characterise [galmo::characterise::jobs $header $netlist]
-    set logs [galmo::run_spice $folder [concat $jobs $characterise] $root]
+    set logs [galmo::run_spice $folder $jobs $root]
 
     # one log in input order, as the measurement reads it
     set combined ""
@@ -56,7 +58,6 @@ proc run_transfer {} {
 
     # The model on the same seven inputs, with its noise off, because the transistor runs
     # are noiseless
-    lassign [galmo::model::parameter_files $folder $logs] - quiet
     set image [galmo::model::compile [file join $folder model]]
     set model_codes [galmo::model::convert $image [file join $folder model] $quiet 1 [lmap vin $inputs {list 0 $vin}]]
     set codes [dict get $found code]

@@ -114,4 +114,29 @@ test model-no-parameters {a missing parameter file fails} -body {
     galmo::model::convert $image $folder [file join $cases no_such.params] 1 {{0 0.1}}
 } -returnCodes error -match glob -result {model run failed*}
 
+test params-changed {one value is replaced and the others kept} -body {
+    set folder [file join $here .. build tests params_changed]
+    file mkdir $folder
+    set path [galmo::model::changed [file join $cases model_ideal.params] [file join $folder quiet.params] {s1_noise 0.0005}]
+    set before [split [string trim [galmo::slurp [file join $cases model_ideal.params]]] \n]
+    set after [split [string trim [galmo::slurp $path]] \n]
+    set differ [lmap old $before new $after {if {$old eq $new} continue; list $old $new}]
+    list [llength $before] [llength $after] [llength $differ] [lindex $differ 0 1]
+} -result [list [llength [split [string trim [galmo::slurp [file join $cases model_ideal.params]]] \n]] \
+    [llength [split [string trim [galmo::slurp [file join $cases model_ideal.params]]] \n]] 1 {s1_noise 0.0005}]
+
+test params-changed-missing {a name that is not in the file fails} -body {
+    galmo::model::changed [file join $cases model_ideal.params] [file join $here .. build tests params_changed x.params] {s1_noize 0.0}
+} -returnCodes error -match glob -result {parameter s1_noize is not in*}
+
+test dnl-ramp-overdrive {the ramp runs 1 % of the span past each end, evenly} -body {
+    source [file join $here .. scripts sndr.tcl]
+    set galmo::dnl::conversions 1000
+    set ramp [galmo::dnl::ramp]
+    set galmo::dnl::conversions 131072
+    set step [expr {0.816 / 1000}]
+    list [llength $ramp] [near [lindex $ramp 0] [expr {-0.408 + $step / 2}] 1e-12] \
+        [near [lindex $ramp end] [expr {0.408 - $step / 2}] 1e-12] [near [expr {[lindex $ramp 1] - [lindex $ramp 0]}] $step 1e-12]
+} -result {1000 1 1 1}
+
 cleanupTests

@@ -45,3 +45,71 @@ same levels and 0.21 %. The transistor reference is itself only converged to abo
 0.04 % FS: two of the seven conversions rerun with reltol = 1e-4 instead of ngspice's
 default moved by 0.36 mV (0 V) and 0.31 mV (+0.4 V) (build/char_try/tol). The row stays
 missed after three attempts.
+
+Fourth attempt: the stage-2 deck moves node 1 as the channel does. Stage 1's sense charges
+the 1.5 pF node through its cascode, a current source in effect, so the deck now charges
+node 1 with current pulses in ticks 12 to 15 of the cycle before and leaves it floating
+behind the harness's 1 Gohm, and node 1 is read at 97 ns as stage 2's input. Both loss
+decks now fit the steady decay from two cycles after the step (0.094 %/cycle for stage 1
+at tt against 0.040 % counted from the step). With that alone the stage-2 parameters came
+out within 0.03 % of the old deck's (gain -0.9377 against -0.9380, 0.51 mV of residue),
+so the drive of node 1 was not what limited stage 2. A first version of the pulses ran to
+99.5 ns, past the 97 ns reading, and put a false memory term of 0.107 into the fit.
+
+What did limit both stages is the part of each packet that arrives a cycle late. The loss
+deck measures 0.42 % for stage 1 at tt, and it acts on the whole packet, DAC units
+included, which change in every cycle. The fits took it only through the memory term,
+which sees the input's change alone, so the DAC levels came out short. With the deferral
+on the whole packet (and the memory term held at zero, so that it is not counted twice),
+the stage-1 residue fell from 0.186 to 0.060 mV, and the residue is smallest for a deferral
+of 0.37 to 0.40 %, close to what the loss deck measures. Stage 2's loss deck reads node 2
+with about 1 mV of scatter from cycle to cycle, so its deferral is fitted instead, as the
+one that leaves the smallest residue: 0.62 % at tt, with 0.43 mV of residue against 0.51.
+The stage-2 DAC levels then come out within 0.3 mV of their drawn values.
+
+At ss_cold no stage-2 deferral inside 0 to 2 % fits better than the memory term, because
+stage 2 there loses 0.53 %/cycle and delivers 8 % of a packet a cycle late
+(int2-ss-cold-transfer.rst), so stage 2 keeps its memory term at that corner.
+
+The figures below come from the model with the current characterisation code, run on the
+block logs of ``signoff sim signoff/galmo.toml transfer --corner CORNER --out
+build/model/transfer_CORNER`` (extracted first stage, other blocks schematic) and held
+against the transistor codes of the same runs (build/model/work/refit_folder.tcl and
+agree.tcl; at tt the stage-1 and stage-2 sequence decks were rerun in
+build/model/work/final_tt). The tt bench run itself stopped at its old 45-minute time-out
+after three conversions, and the other four were run with the bench's own decks
+(build/model/work/points.tcl).
+
+.. list-table:: Model against transistors, fast transfer (% FS)
+   :header-rows: 1
+
+   * - Corner
+     - Previous revision
+     - This revision
+     - Conversions compared
+   * - tt
+     - 0.180
+     - 0.043
+     - 7
+   * - ss_cold
+     - 0.102
+     - 0.049
+     - 4 of 7 (-0.4 to 0 V)
+   * - ff_hot
+     - 0.247
+     - 0.068
+     - 7
+
+The previous parameters held against today's tt conversions still read 0.180 % FS, so the
+faster solver settings of the channel decks did not move the transistor side by a
+visible amount.
+
+Every corner now meets the row's 0.1 % FS. The goal of 0.05 % is met at tt, where the
+largest difference is 0.34 mV at 0 V, about what the
+transistor reference itself moves with its solver tolerance. At ff_hot the goal is missed by
+the point at -0.133 V (0.54 mV; the others are within 0.42 mV): the transistors' transfer
+bends by 3 mV between -0.4 and +0.4 V there, and the model follows the bend only to about
+0.5 mV. The ss_cold figure covers the four conversions that had finished, and stage 2 at
+ss_cold still has 1.38 mV of fit residue. Two of the three further attempts are used; what
+limits ff_hot now is stage 1's fit there (0.16 mV of residue against 0.06 mV at tt).
+

@@ -16,7 +16,7 @@ The row is now divided as doubles.
 and a .noise analysis after that found no data ("no data saved for Noise analysis"). The
 deck now says ``save all`` before its operating point and .noise.
 
-Noise in two simulators. The dnl bench runs its long ramp in Verilator and holds its first
+Noise in two simulators. The sndr bench runs its DNL ramp in Verilator and holds its first
 codes against Icarus. With the model's noise on they differed, for two reasons: ``$random``
 gives another sequence in each, and Icarus takes the unknown-to-0 steps of the controller's
 outputs at time 0 as falling edges, which drew extra samples before the first conversion.
@@ -31,3 +31,13 @@ by bisection over +-50 mV, and stage 2's read 49.7 mV at ff_hot in a sign-off ru
 at tt), 0.3 mV inside the range. A value beyond it would have come out silently at the edge.
 The range is now +-100 mV with one more step, and a bisection that ends within 0.1 % of
 either edge of its range fails the characterisation.
+
+Searching the extracted netlist. The decks name f_g as the schematic or the extraction does,
+and the first version found the first stage's subcircuit with a non-greedy regular
+expression over the whole netlist. On the extracted core (1836 lines) that took 40 s, and the
+characterisation asked twice, so every bench spent 80 s of Tcl before its first deck. The
+subcircuit is now found by plain string search, in 15 ms.
+
+Logs held to the end. The deck runner kept every log in memory and wrote them after the last
+run, so a bench stopped by its time-out or by hand left none of the runs it had finished.
+Each run's log and wall time are now written as it ends.
