@@ -12,7 +12,7 @@ mode_bit = $(if $(filter fast,$(MODE)),0,$(if $(filter fine,$(MODE)),1,$(error M
 RTL := rtl/galmo_controller.sv
 COSIM := build/rtl/galmo_cosim.vvp
 
-.PHONY: all rtl core-gds typ test unit corners mc crossed core plots results model-check sndr-long clean
+.PHONY: all rtl core-gds typ test unit corners mc crossed core plots results cost model-check sndr-long clean
 
 all: rtl core-gds
 
@@ -31,7 +31,10 @@ typ: all
 	signoff sim $(CONFIG) convert_typ --corner tt --at vin=$(VIN) --at mode=$(mode_bit) --out build/typ
 	@tclsh scripts/typ_report.tcl build/typ/spec/convert_typ
 
+# the cost and results tables read their records with tcllib's json and csv
 unit: all
+	echo 'package require json; package require csv' | tclsh >/dev/null 2>&1 || \
+	    (apt-get update && apt-get install -y tcllib)
 	tclsh tests/all.tcl
 
 test: unit
@@ -92,6 +95,10 @@ plots:
 	    -spectrum $(PLOT_SPEC)/sndr/tt/spectrum_fine.csv \
 	    -amplitude doc/sndr_amplitude.csv \
 	    -dnl $(PLOT_SPEC)/sndr/tt/dnl.csv
+
+# processor time of every run of both sign-off configurations, into doc/cost.rst
+cost:
+	tclsh scripts/cost_table.tcl -o doc/cost.rst "$(RUN)" build/signoff/galmo build/signoff/int1
 
 # the datasheet's table of rows from the same run's values.csv
 results:

@@ -300,3 +300,125 @@ with the run that covers each. The notes under doc/notes/ give the runs that fou
      - serious
      - None yet: a larger Cs against C_fg changes the drawn core (signoff/pending).
      - ``sndr`` (row sndr_fine).
+
+Corners-and-model review
+------------------------
+
+The landed channel, with the first stage drawn and extracted, the model, the controller
+bench and the flow, was reviewed by reading the first stage, the bias generator, the
+follower and the model, and by runs of ``make typ``, the sndr bench, convert_fine and loss1
+with the node difference recorded at every cycle. A further reading of the revised plan
+found R30 to R35. Items that change the first stage itself (R23, R24, R29, R30, R31, R33,
+R34) are not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 22 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - Floating gate six times the sampling capacitance
+     - Cs/C_fg is 0.17 at tt, so the transfer tails make 1.32 mV of input noise a
+       cycle (1.53 mV at ff_hot) and fine mode reads 65.4 and 62.9 dB at tt and ff_hot.
+     - serious
+     - Pending: a larger Cs with C_fg and C_fgp following the largest packet, C1 larger
+       than C2, fewer switched plates on f_g and a shallower fill, within 150 uW.
+     - The ``sndr`` bench prints s1_cs_over_cfg, s1_cs_over_cfgp and s1_noise_mv from
+       its characterisation at every corner (row sndr_fine, pending).
+   * - R24
+     - Transfer end level depends on the packet and the node
+     - loss1 at ff_hot: 0.4 % of the step's packet arrives a cycle late, and the decay is
+       0.074 % in cycles with one unit a half against 0.116 % with two.
+     - serious
+     - Pending: each DDS ends spill and sense in its own tail, with at most 0.1 % of a
+       packet deferred.
+     - ``loss1`` prints deferred_pct at every corner (signoff/pending).
+   * - R25
+     - loss1 counted from a cycle where the step was still arriving
+     - The deferred part of the step offset the decay, 0.080 % as counted against
+       0.096 % a cycle for the steady decay at ff_hot.
+     - serious
+     - loss1 fits the steady decay after the step's packet has arrived and prints the
+       deferred fraction beside it.
+     - ``loss1`` at 85 C on every corner (row int1_loss_85c).
+   * - R26
+     - Refill noise referred through the N side's ratio
+     - The characterisation divided f_gp's noise by Cs/C_fg, though f_gp carries its
+       own set of units and devices.
+     - moderate
+     - The refill's own Cs/C_fgp is fitted from f_gp in collect, as the N side's is from
+       f_g.
+     - ``sndr`` prints both ratios at every corner.
+   * - R27
+     - The sign-off did not fit the machine
+     - A whole run held about 40 ngspice processes on 8 cores and ended after 2 hours
+       8 minutes with four rows timed out.
+     - serious
+     - Command benches run their decks from a pool of one, so the run never holds more
+       simulator processes than signoff's own slots; one characterisation a corner serves
+       SNDR and DNL; shorter decks; a per-bench cost table.
+     - The cost table doc/cost.rst from the sign-off run; ci_time.
+   * - R28
+     - The model's memory acted on the held input only, and the reference was not
+       converged
+     - A DC conversion never moved the memory term, and two transistor points moved
+       0.04 % FS between the default reltol and 1e-4.
+     - moderate
+     - The channel decks' step control was compared against a tight reference on two
+       inputs at two corners (notes/channel-step-control.rst).
+     - ``transfer`` at every corner (row model_agreement).
+   * - R29
+     - Layout wiring costs noise, power and simulation time
+     - 6.6 pF of wiring in 233.5 by 605 um; a fast conversion took three times as long as
+       on the schematic.
+     - moderate
+     - Pending: the core redrawn for the R23 sizes by a shorter script.
+     - int1.toml's extraction (signoff/pending).
+   * - R30
+     - f_g's window bounds C_fg from below
+     - f_g reaches 40 mV above vssa at ff_hot, so C_fg cannot shrink without Cs.
+     - serious
+     - Pending, with R23: C_fg and C_fgp sized from the largest packets.
+     - ``integrator1`` prints fg_min and fgp_max at every corner.
+   * - R31
+     - 0.8 mV a cycle would still miss 66 dB at ff_hot
+     - A floor near 67.4 dB at ff_hot is not stage-1 noise.
+     - serious
+     - Pending, with R23: stage-1 noise at most 0.6 mV at ff_hot and a noise-free fine
+       SNDR of at least 70 dB.
+     - ``sndr`` prints fine_s1_quiet_db beside fine_db at every corner.
+   * - R32
+     - The model's loss deck counted from the step too
+     - Its 8-cycle deck took about 0.046 % at ff_hot against 0.096 % for the steady decay.
+     - moderate
+     - The loss decks fit the steady decay, and the deferral goes to the memory term
+       alone.
+     - ``sndr`` and ``transfer`` print the fitted loss at every corner.
+   * - R33
+     - The 5 mV end-of-sense goal conflicts with the spill and sense capacitances
+     - Spill sees Cs through the tracking plate and sense does not, so spill ends
+       nUt ln(1 + Cs/C_fg) lower whatever the current.
+     - moderate
+     - The criterion is the deferred fraction of a packet (at most 0.1 %), with the end
+       levels printed.
+     - ``loss1`` deferred_pct; ``integrator1`` end levels (signoff/pending).
+   * - R34
+     - A wider reference span reaches stage 2 and the ladder
+     - At a 1 V span with today's units a DAC2 unit steps node 2 by 125 mV.
+     - moderate
+     - Pending, with R23: every unit resized to keep its charge, vcm2 and the ladder
+       taps with it.
+     - ``integrator2``, ``quant`` and ``convert_fine`` (signoff/pending).
+   * - R35
+     - The named cost cuts covered half the run
+     - Characterisations and channel conversions were about 260 of the 499
+       core-minutes.
+     - moderate
+     - Cuts for the rest: integrator1 without its packet sweep (now ``packet_sweep``,
+       run by ``make corners``), and the time of every bench counted.
+     - doc/cost.rst.
