@@ -82,7 +82,7 @@ corners judged              tt (1.8 V, 27 C); ss_cold (ss, 1.62 V, -20 C, res an
 Results
 -------
 
-Every figure in the table comes from the clean-clone ``.ci/run`` of a4ba43e
+Every figure in the table comes from the clean-clone ``.ci/run`` of 5affb7f
 (``signoff run signoff/galmo.toml``), with the first stage simulated from its C-only
 extraction and the other blocks from their hand-written SPICE. signoff's own tables call
 that mix "schematic". The rows of the transfer, conversions, gain, offset, loss and power are
@@ -99,11 +99,14 @@ at the three corners and a planted layout fault).
 Transfer
 --------
 
-The seven-point fast transfer on transistors is straight to 0.02 % FS at tt. Its slope is
-about 0.16 % low, and it reads -0.10 mV at 0 V. The model, run on the same seven inputs with
-its noise off, reads the slope about 0.3 % higher, which is the model agreement row's
-0.18 % FS at tt (notes/model-agreement.rst). ``make model-check``, run on the tree of 06d5f5f
-with the same circuits, model and scripts, printed the same seven points and 0.180 % FS.
+The seven-point fast transfer on transistors is straight to 0.015 % FS at tt. Its slope is
+about 0.2 % low, and it reads +0.10 mV at 0 V. The model, run on the same seven inputs with
+its noise off, stays within 0.043 % FS of it at tt, and within 0.049 and 0.068 % FS at
+ss_cold and ff_hot. It owes that to the share of each packet that arrives a cycle late,
+which it now applies to the whole packet, DAC units included (notes/model-agreement.rst).
+The 0 V point is the weakest test of the model: there the loop comes back within 0.2 mV of
+zero every fourth cycle, so its code turns on the solver's rounding
+(notes/channel-step-control.rst).
 
 .. figure:: transfer_error.png
 
@@ -116,20 +119,25 @@ The model (model/galmo_model.sv) moves each stage's differential node by
 gain (u + cubic u^3) - loss d per cycle, with u the input (or node 1) plus the DAC level of
 the cycle's unit counts, and adds the trim's own terms and a memory of the input's change. The
 common mode has its own three-term update, which fires the trims as the channel does. Every
-parameter comes from block decks run at the bench's corner (scripts/characterise.tcl): a
-sequence of 31 cycles for stage 1 and 21 for stage 2 with each step read, a loss deck of
-two 8-cycle runs for each stage, the latch thresholds and common-mode offsets by bisection,
-and .noise of the track and sense configurations. The model's noise is an estimate from
-that .noise, because devices are silent in a transient run: 1.32 mV per cycle at the first
-stage's input at tt (1.13 and 1.53 mV at ss_cold and ff_hot), mostly from the four transfer
-tails, each referred through C_fg/Cs, which the characterisation measures at 0.16.
+parameter comes from block decks run one at a time at the bench's corner
+(scripts/characterise.tcl): a sequence of 31 cycles for stage 1 and 21 for stage 2 with each
+step read, a loss deck for each stage of two runs of six cycles after a step, fitted for the
+steady decay and for the share of a packet that arrives a cycle late, the latch thresholds
+and common-mode offsets by bisection, and .noise of the track and sense configurations. The
+late share acts on the whole packet, DAC units included (notes/model-agreement.rst). The model's noise is an estimate from
+that .noise, because devices are silent in a transient run: 1.22 mV per cycle at the first
+stage's input at tt (1.05 and 1.41 mV at ss_cold and ff_hot), mostly from the four transfer
+tails. The N tails are referred through Cs/C_fg and the refill's through its own Cs/C_fgp,
+which the characterisation measures at 0.170 and 0.209 at tt.
 
 SNDR and DNL
 ------------
 
 The sndr bench converts a coherently sampled sine of 0.8 V peak-to-peak differential (512
 conversions, 31 cycles, no back-off) in each mode. Fine mode is limited by the first stage's
-noise estimate and misses 66 dB at tt and ff_hot; fast mode meets 56 dB at every corner.
+noise estimate and misses 66 dB at tt and ff_hot; fast mode meets 56 dB at every corner. The
+bench also prints the fine-mode SNDR with the first stage's noise off, 73.8, 78.0 and 64.8 dB
+at tt, ss_cold and ff_hot, so ff_hot keeps a floor that is not that noise.
 ``make sndr-long`` sweeps the amplitude (doc/sndr_long.rst).
 
 .. figure:: sndr_spectrum.png
@@ -140,12 +148,15 @@ noise estimate and misses 66 dB at tt and ff_hot; fast mode meets 56 dB at every
 
    SNDR against input amplitude at each corner (model, make sndr-long).
 
-The dnl bench converts a fine-mode ramp over +-0.40 V with the model's noise on, 32
-conversions a 12-bit code, and takes the DNL from the histogram. At that count each code
+The same bench, after the same characterisation, converts a fine-mode ramp with the model's
+noise on, 32 conversions a 12-bit code, and takes the DNL from the histogram over +-0.40 V.
+The ramp runs 1 % past each end, so that a channel a little short of full gain still reaches
+every code (notes/dnl-ramp-ends.rst). At that count each code
 carries about 0.15 LSB rms of counting scatter, which the bench's figure includes.
-``make sndr-long`` counts 128 a code and reads 0.79, 0.62 and 0.29 LSB at tt, ss_cold and
-ff_hot, so at tt most of the figure is the transfer's own code density rather than
-counting scatter.
+``make sndr-long`` of 06d5f5f, with the earlier model and a ramp that stopped at +-0.40 V,
+counted 128 a code and read 0.79, 0.62 and 0.29 LSB at tt, ss_cold and ff_hot. Its tt
+figure came mostly from the half-empty end codes of that ramp, and it has not been rerun
+with this model.
 
 .. figure:: dnl.png
 
@@ -161,6 +172,6 @@ Drawn core
 Open items
 ----------
 
-Rows and parts not met stand in signoff/pending with their reasons: the model agreement,
-fine-mode SNDR, the first stage's loss at 85 C and offset, and the CI time, with the design
-options named in their notes.
+Rows and parts not met stand in signoff/pending with their reasons: fine-mode SNDR, the
+first stage's loss at 85 C and offset, the share of a packet that arrives a cycle late, and
+the CI time, with the design options named in their notes.

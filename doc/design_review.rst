@@ -53,8 +53,9 @@ is not in the project yet and the item stands in ``signoff/pending``.
      - serious
      - A background unit keeps every half packet above about 130 fC, and f_g has the
        same capacitance in spill and sense.
-     - ``integrator1`` prints delivered minus nominal charge over a packet sweep above
-       the background, with the refill on, at every corner.
+     - ``packet_sweep`` prints delivered minus nominal charge over a packet sweep above
+       the background, with the refill on, at every corner (``make corners``, outside the
+       sign-off).
    * - R5
      - No channel-gain budget
      - The v_f parasitic enters the channel gain one for one, against a
@@ -143,7 +144,8 @@ found R18 to R22.
        direct spill kept, and a stronger refill plate driver.
      - ``integrator1`` prints the end levels of spill and sense and the end current of
        each transfer device at every corner; ``offset1`` over 30 seeds (``make mc``).
-       The 5 mV goal is not met yet (signoff/pending).
+       The 5 mV goal gave way to the deferred fraction of R33, which stands in
+       signoff/pending.
    * - R13
      - Common-mode trims out of range
      - At ff_hot both trims fired in 96 to 98 % of the cycles, and node 2 reached
@@ -172,7 +174,8 @@ found R18 to R22.
      - loss1 fires the trim from the common-mode latch as the controller does and runs
        32 cycles. A probe of every branch on the node put the loss in the two cascode
        paths, and a stronger P cascode cut the P share.
-     - ``loss1`` at 85 C on every corner (row int1_loss_85c). Still missed, with three
+     - ``loss1`` at 85 C on every corner (row int1_loss_85c, still missed: 0.096, 0.107
+       and 0.097 % a cycle in the sign-off run of 5affb7f). Still missed, with three
        attempts recorded (doc/notes/int1-loss-85c.rst).
    * - R16
      - No block bench for stage 2
@@ -186,7 +189,7 @@ found R18 to R22.
        off.
      - minor
      - A loop over the sweep points, background and refill on.
-     - ``integrator1`` prints sweep_q*_fc at every corner.
+     - ``packet_sweep`` prints sweep_q*_fc at every corner (``make corners``).
    * - R18
      - Node 2 did not fit its window
      - Node 2 swung 0.37 V per half at the largest i2 in a 0.34 V window, with a 90 mV
@@ -345,7 +348,8 @@ R34) are not built yet and stand in ``signoff/pending``.
      - serious
      - loss1 fits the steady decay after the step's packet has arrived and prints the
        deferred fraction beside it.
-     - ``loss1`` at 85 C on every corner (row int1_loss_85c).
+     - ``loss1`` at 85 C on every corner (row int1_loss_85c, still missed: 0.096, 0.107
+       and 0.097 % a cycle in the sign-off run of 5affb7f).
    * - R26
      - Refill noise referred through the N side's ratio
      - The characterisation divided f_gp's noise by Cs/C_fg, though f_gp carries its
@@ -362,16 +366,20 @@ R34) are not built yet and stand in ``signoff/pending``.
      - Command benches run their decks from a pool of one, so the run never holds more
        simulator processes than signoff's own slots; one characterisation a corner serves
        SNDR and DNL; shorter decks; a per-bench cost table.
-     - The cost table doc/cost.rst from the sign-off run; ci_time.
+     - The cost table doc/cost.rst from the sign-off run of 5affb7f (76.0 minutes on 8
+       cores, 429 core-minutes, still over; ci_time).
    * - R28
      - The model's memory acted on the held input only, and the reference was not
        converged
      - A DC conversion never moved the memory term, and two transistor points moved
        0.04 % FS between the default reltol and 1e-4.
      - moderate
-     - The channel decks' step control was compared against a tight reference on two
-       inputs at two corners (notes/channel-step-control.rst).
-     - ``transfer`` at every corner (row model_agreement).
+     - The late share of each packet acts on the whole packet in the model, DAC units
+       included, and the channel decks run with a step control held against a tighter
+       reference on two inputs at two corners (notes/model-agreement.rst,
+       notes/channel-step-control.rst).
+     - ``transfer`` at every corner (row model_agreement, 0.043, 0.049 and 0.068 % FS in
+       the sign-off run of 5affb7f).
    * - R29
      - Layout wiring costs noise, power and simulation time
      - 6.6 pF of wiring in 233.5 by 605 um; a fast conversion took three times as long as

@@ -113,3 +113,7 @@ bends by 3 mV between -0.4 and +0.4 V there, and the model follows the bend only
 ss_cold still has 1.38 mV of fit residue. Two of the three further attempts are used; what
 limits ff_hot now is stage 1's fit there (0.16 mV of residue against 0.06 mV at tt).
 
+
+The clean-clone sign-off run of 5affb7f, with the transfer bench whole at each corner and
+all seven conversions, read 0.043, 0.049 and 0.068 % FS at tt, ss_cold and ff_hot, so the
+row is met at every corner and the 0.05 % goal is missed at ff_hot only.

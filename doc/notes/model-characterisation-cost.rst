@@ -84,3 +84,15 @@ noise by 0.3 %.
 The loss decks count from two cycles after the step. At tt the stage-1 fit over cycles 2
 to 8 gives 0.092 %/cycle and over cycles 2 to 6 0.094 %/cycle, with 0.41 % of the step's
 packet arriving a cycle late.
+
+Truncation tolerance
+--------------------
+
+The stage sequence and loss decks hold XSPICE models (the trim loop), so ngspice runs them
+with trtol = 1, as it does the channel decks (channel-step-control.rst). With
+``set xtrtol=7`` added to each deck, the decks of the tt transfer run took about a third less
+processor time (stage2 148 s against 225 s, loss1 157 against 226, loss2 101 against 156;
+build/lead/xt, plain and xt side by side). The loss decks' readings moved by 30 to 60 uV,
+the same in every cycle, but stage 2's differential steps moved by 0.16 mV rms and up to
+0.29 mV, against a fit residue of 0.43 mV. No tighter run was made to say which of the two
+is nearer the converged answer, so the decks keep trtol = 1.

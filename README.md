@@ -19,9 +19,11 @@ charge.
 
 A real-number SystemVerilog model of the two stages and the quantizer (model/galmo_model.sv)
 drives the real controller, so its codes pass through the same decimator. Its parameters come
-from short block decks that each model bench runs at its own corner (scripts/characterise.tcl),
-and its noise is an estimate from .noise of each phase configuration. The datasheet is
-doc/datasheet.rst.
+from short block decks that each model bench runs at its own corner, one deck at a time
+(scripts/characterise.tcl): each stage's gain with a cubic, its DAC levels, its steady loss
+and the share of a packet that arrives a cycle late, and the latch thresholds and offsets. Its
+noise is an estimate from .noise of each phase configuration, referred to the input through
+the measured Cs/C_fg and Cs/C_fgp. The datasheet is doc/datasheet.rst.
 
 ```
  vinp/vinn ──► galmo_int1 ──► node1± ──► galmo_follower ──► galmo_int2 ──► node2± ──► galmo_quant ──► t[2:0]
@@ -36,40 +38,46 @@ doc/datasheet.rst.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of a4ba43e (`signoff run
-signoff/int1.toml` and `signoff run signoff/galmo.toml`, SIGNOFF OPEN), with the controller running in d_cosim
-and the switches driven by galmo_drivers. The first stage is the drawn core, simulated from its
-C-only extraction in every bench; the other blocks are hand-written SPICE with junction areas.
-signoff's tables call a row on this mix "schematic", because five of the six blocks are. The
-SNDR, DNL and agreement rows use the model, with parameters from block runs at the same corner
-and its noise estimated from .noise. The datasheet, doc/datasheet.rst, gives every row with
-its plots.
+Every figure below comes from the clean-clone `.ci/run` of 5affb7f (`signoff run
+signoff/int1.toml`, SIGNOFF PASS, and `signoff run signoff/galmo.toml`, SIGNOFF OPEN), with the
+controller running in d_cosim and the switches driven by galmo_drivers. The first stage is the
+drawn core, simulated from its C-only extraction in every bench; the other blocks are
+hand-written SPICE with junction areas. signoff's tables call a row on this mix "schematic",
+because five of the six blocks are. The SNDR, DNL and agreement rows use the model, with
+parameters from block runs at the same corner and its noise estimated from .noise. The
+datasheet, doc/datasheet.rst, gives every row with its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| One fast conversion of +0.40 V (conversion_typ) | within +/-0.25 % FS | -0.054 % FS | | | convert_typ |
+| One fast conversion of +0.40 V (conversion_typ) | within +/-0.25 % FS | -0.104 % FS | | | convert_typ |
 | Analog power (power_typ) | at most 150 uW | 143.9 uW | | | convert_typ |
-| Fast-mode INL, 7 points (fast_inl) | at most 0.1 % FS | 0.020 % FS | 0.034 % FS | 0.021 % FS | transfer |
-| Model against transistors, 7 points (model_agreement) | at most 0.1 % FS | 0.180 % FS | 0.102 % FS | 0.247 % FS | transfer |
-| One fine conversion of -0.30 V (conversion_fine) | within +/-0.5 % FS | +0.122 % FS | -0.049 % FS | -0.223 % FS | convert_fine |
+| Fast-mode INL, 7 points (fast_inl) | at most 0.1 % FS | 0.015 % FS | 0.030 % FS | 0.039 % FS | transfer |
+| Model against transistors, 7 points (model_agreement) | at most 0.1 % FS | 0.043 % FS | 0.049 % FS | 0.068 % FS | transfer |
+| One fine conversion of -0.30 V (conversion_fine) | within +/-0.5 % FS | +0.125 % FS | -0.054 % FS | -0.242 % FS | convert_fine |
 | First-stage gain error (int1_gain_error), extracted | within +/-2 % | +1.44 % | +1.75 % | -1.12 % | integrator1 (both configurations) |
 | First-stage offset sigma, 30 samples (int1_offset_sigma) | at most 1.5 mV | 1.62 mV | | | offset1 |
-| Node loss per cycle at 85 C (int1_loss_85c) | at most 0.05 % | 0.075 % | 0.081 % | 0.079 % | loss1 |
-| Fine-mode SNDR, model (sndr_fine) | at least 66 dB | 65.4 dB | 66.4 dB | 62.9 dB | sndr |
-| Fast-mode SNDR, model (sndr_fast) | at least 56 dB | 58.6 dB | 58.9 dB | 57.1 dB | sndr |
-| Fine-mode SNDR, model, stretch (sndr_fine_72) | at least 72 dB | 65.4 dB | 66.4 dB | 62.9 dB | sndr |
-| Fine-mode DNL at 12 bits, model, stretch (dnl_fine_12b) | at most 0.5 LSB | 0.72 LSB | 0.57 LSB | 0.58 LSB | dnl |
+| Node loss per cycle at 85 C, steady (int1_loss_85c) | at most 0.05 % | 0.096 % | 0.107 % | 0.097 % | loss1 |
+| Fine-mode SNDR, model (sndr_fine) | at least 66 dB | 65.9 dB | 67.6 dB | 62.0 dB | sndr |
+| Fast-mode SNDR, model (sndr_fast) | at least 56 dB | 58.9 dB | 59.4 dB | 56.3 dB | sndr |
+| Fine-mode SNDR, model, stretch (sndr_fine_72) | at least 72 dB | 65.9 dB | 67.6 dB | 62.0 dB | sndr |
+| Fine-mode DNL at 12 bits, model, stretch (dnl_fine_12b) | at most 0.5 LSB | 0.62 LSB | 0.66 LSB | 0.57 LSB | sndr |
 | Controller bench: checks, failures, unknown outputs after reset | at least 1000, 0, 0 | 229292, 0, 0 | | | controller (Icarus) |
 | Stock flow: violations; setup and hold slack at slow, then at fast, 5 % derate | 0; at least 0 ns | 0; 0.032, 0.133; 1.468, 0.214 ns | | | flow |
 
-The channel meets its conversion, linearity, power and fast-mode SNDR rows at all three
-corners, the controller passes its bench and reset test, and the controller goes through the
-stock OpenROAD flow with no violation and positive slack at both corners. The first stage
-misses its loss and offset rows, and the model misses its agreement row, each after three
-recorded attempts; fine-mode SNDR misses at tt and ff_hot on the first stage's noise estimate.
-All four planted faults (a C1 unit on f_g, floating dummies in the layout, a DAC unit drawn at
-half its area, and a decimator weight off by one cycle) are caught. Every open item, with its
-reason, is in `signoff/pending`.
+The channel meets its conversion, linearity, power, fast-mode SNDR and model-agreement rows at
+all three corners, the controller passes its bench and reset test, and the controller goes
+through the stock OpenROAD flow with no violation and positive slack at both corners. The
+first stage misses its loss and offset rows after three recorded attempts each, and fine-mode
+SNDR misses at tt and ff_hot on the first stage's noise estimate. All four planted faults (a
+C1 unit on f_g and floating dummies in the layout, both in signoff/int1.toml; a DAC unit drawn
+at half its area and a decimator weight off by one cycle, in signoff/galmo.toml) are caught.
+Every open item, with its reason, is in `signoff/pending`.
+
+loss1 now reads the steady decay, fitted over the cycles after the step's own packet has
+arrived. Counted from the cycle after the step, as it was before, the same records read 0.075,
+0.081 and 0.079 %, because part of the step's packet arrives a cycle late
+(doc/notes/int1-loss-85c.rst). The channel decks now run with a converged step control, which
+moved conversion_typ from -0.054 to -0.104 % FS (doc/notes/channel-step-control.rst).
 
 A few more figures of the same runs, at tt unless named:
 
@@ -81,25 +89,31 @@ A few more figures of the same runs, at tt unless named:
 | stage-1 common-mode excess and trim per cycle | 37.2, 53.1 fC | 18.6, 52.6 fC | 36.1, 53.1 fC | integrator1 |
 | N transfer, end of sense above spill level, end current | 8.2 mV, 4.1 uA | 5.8 mV, 3.8 uA | 4.7 mV, 4.9 uA | integrator1 |
 | P refill, end of sense above spill level, end current | 14.2 mV, 5.2 uA | 30.8 mV, 4.6 uA | 17.9 mV, 5.8 uA | integrator1 |
-| node 1 common mode after sense, fine conversion | 0.873 to 0.922 V | 0.853 to 0.919 V | 0.871 to 0.922 V | convert_fine |
-| node 2 common mode after sense, fine conversion | 0.916 to 1.085 V | 0.906 to 1.075 V | 0.898 to 1.104 V | convert_fine |
-| trim duty, stage 1 and stage 2 (down, up), fine conversion | 0.75; 0.62, 0.38 | 0.39; 0.51, 0.48 | 0.76; 0.50, 0.50 | convert_fine |
+| lowest f_g, highest f_gp | 89 mV, 1.878 V | 139 mV, 1.694 V | 39 mV, 2.062 V | integrator1 |
+| share of a step's packet that arrives a cycle late, 85 C | 0.61 % | 0.73 % | 0.54 % | loss1 |
+| node 1 common mode after sense, fine conversion | 0.875 to 0.924 V | 0.849 to 0.919 V | 0.871 to 0.922 V | convert_fine |
+| node 2 common mode after sense, fine conversion | 0.919 to 1.085 V | 0.902 to 1.077 V | 0.897 to 1.104 V | convert_fine |
+| trim duty, stage 1 and stage 2 (down, up), fine conversion | 0.74; 0.62, 0.38 | 0.38; 0.51, 0.48 | 0.76; 0.50, 0.50 | convert_fine |
 | analog power: vdda, references | 126.3, 17.6 uW | | | convert_typ |
 | offset1 mean over 30 samples | +0.75 mV | | | offset1 |
-| model noise per cycle, stage 1 input-referred | 1.32 mV | 1.13 mV | 1.53 mV | sndr (characterisation) |
-| drawn core: area, wiring capacitance | 141,296 um2, 6,617 fF | | | int1.toml (lvs, pex) |
+| Cs/C_fg and Cs/C_fgp, stage 1 | 0.170, 0.209 | 0.177, 0.214 | 0.164, 0.201 | sndr (characterisation) |
+| model noise per cycle, stage 1 input-referred | 1.22 mV | 1.05 mV | 1.41 mV | sndr (characterisation) |
+| fine-mode SNDR with stage-1 noise off | 73.8 dB | 78.0 dB | 64.8 dB | sndr |
+| fit residue, stage 1 and stage 2 | 0.06, 0.43 mV | 0.08, 1.38 mV | 0.16, 0.28 mV | sndr (characterisation) |
+| drawn core: area | 141,296 um2 | | | int1.toml |
 
-Stage 2 on its own (integrator2, schematic, `signoff sim signoff/galmo.toml integrator2 --corner
+The drawn core is the one of a4ba43e, whose extraction carried 6,617 fF of wiring. Stage 2 on
+its own (integrator2, schematic, `signoff sim signoff/galmo.toml integrator2 --corner
 tt,ss_cold,ff_hot` on an earlier revision with the same stage 2) has a gain error of +0.45,
 +0.53 and -1.67 % at tt, ss_cold and ff_hot, and its trim must fire in 0.69, 0.58 and 0.59 of
-the cycles.
+the cycles. At ss_cold stage 2 defers 8 % of a step's packet in the characterisation's loss
+deck, which is not traced yet (doc/notes/int2-ss-cold-transfer.rst).
 
 DAC unit 2 reads 0.989 rather than 1 because the three DAC units of a half differ by up to
 3.3 % on the extraction, and C1 is sized for the channel's conversion gain
-(doc/notes/int1-extracted-gain.rst). The hand-written drivers took one fast conversion at tt
-from 3 min 47 s to 1 min 14 s of one thread on the schematic (doc/notes/hand-written-drivers.rst);
-on the extracted first stage one took 3 min 53 s of one thread with other runs beside it
-(`signoff sim signoff/galmo.toml convert_typ --corner tt`).
+(doc/notes/int1-extracted-gain.rst). In the sign-off run a fast conversion took 200 to 330 s
+of one thread and a fine one 862 to 882 s, with the other runs of the sign-off beside them
+(doc/cost.rst).
 
 ## Design notes
 
@@ -146,15 +160,17 @@ make test                       # unit tests, then the whole sign-off of both co
 ```
 
 `make typ` takes MODE (fast or fine) and VIN (differential input in volts, within +/-0.40).
-A fast conversion takes about 4 minutes of one thread, and a fine one is 3.5 times as long.
+A fast conversion takes 3 to 6 minutes of one thread, and a fine one about 15 minutes.
 `make model-check` runs the transfer bench at tt and prints the model against the
 transistors on the seven fast-mode points. `make sndr-long` sweeps the model's SNDR against
 amplitude in both modes and takes its fine-mode DNL from a ramp of 128 conversions a code at
 each corner, and writes doc/sndr_long.rst and doc/sndr_amplitude.csv. `make plots RUN="..."`
 draws the datasheet's figures from the files a sign-off run leaves (it installs gnuplot-nox
 from Debian's packages when gnuplot is missing). `make results RUN="..."` writes the datasheet's
-table of rows, doc/results.rst, from the same run's values.csv.
-`make corners` runs the block and channel benches at tt, ss_cold and ff_hot. `make mc` runs
+table of rows, doc/results.rst, from the same run's values.csv, and `make cost RUN="..."` the
+table of what each bench of both configurations cost, doc/cost.rst.
+`make corners` runs the block and channel benches at tt, ss_cold and ff_hot, with the
+first stage's packet sweep (packet_sweep), which the sign-off leaves out. `make mc` runs
 offset1 over 30 fixed-seed samples and the common-mode hold of a fast conversion over 10 seeds
 at each corner (sweeps/mc.toml). `make crossed` runs each block's shortest bench at the crossed
 corners of sweeps/crossed.toml. `make core` draws and checks the first stage. The results of
@@ -167,11 +183,16 @@ part of this repository. It judges every row of the specification, and only a ru
 line is SIGNOFF PASS is signed off. Items that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, so a run with open items ends in SIGNOFF OPEN.
 
-The clean-clone `.ci/run` of a4ba43e took 73.2 minutes on 8 cores (499 core-minutes), against
-the 30 minutes the project aims at (signoff/pending, ci_time). Each model bench characterises
-the blocks at its own corner, which adds about nine block characterisations and three more in
-the circuit fault, and the three fine conversions still run about 26 minutes each under the
-full load.
+The clean-clone `.ci/run` of 5affb7f took 76.0 minutes on 8 cores and 429 core-minutes of user and system time,
+against the 30 minutes and 240 core-minutes the project must fit (signoff/pending, ci_time).
+The command benches run their decks one at a time, so the run never holds more ngspice
+processes than signoff's slots, which are the machine's cores. Most of the time goes to the
+model's block characterisation, about 22 minutes of one thread, which runs nine times (the
+transfer and sndr benches at each corner, and the model's planted fault), and to the transfer
+bench, whose characterisation and seven conversions make the run's longest chain, about 50
+minutes at each corner. doc/cost.rst gives the processor time of every bench at every
+corner (370 core-minutes, with the planted faults counted by their wall time only); a sample
+of the process count every 10 s of the galmo run found at most 8 ngspice processes.
 
 Other tools used: ngspice 45 with d_cosim, Icarus Verilog 13, Verilator 5 (the model's long
 records only; its first codes are held against Icarus's), Magic, netgen and KLayout,
