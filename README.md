@@ -213,4 +213,4 @@ with the SKY130 PDK under `$PDK_ROOT`.
 | tests/ | tcltest cases of the scripts, the decimator's Icarus test and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | sweeps/ | configurations of the crossed-corner and mismatch runs, outside the sign-off |
-| doc/ | the datasheet and its figures, signals and timing, the design review table, crossed corners, mismatch, the model's long records, and notes on design failures |
+| doc/ | the datasheet and its figures, signals and timing, the design review table, the sign-off's cost table, crossed corners, mismatch, the model's long records, and notes on design failures |
