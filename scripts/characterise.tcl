@@ -21,8 +21,9 @@ namespace eval galmo::characterise {
 # Stage 1 holds each input for a group of six cycles, as the channel holds its input: the
 # four unit counts and two more, in the order that keeps the differential node nearest its
 # preset level. Groups of five cycles and four inputs moved the fitted middle DAC levels by
-# 1.5 mV and cost the model 10 dB of fine-mode SNDR, so the sequence keeps its length. Stage 2's input is node 1, which moves in every cycle of a conversion, so it
-# takes every input with every count and the largest step that stays inside its window.
+# 1.5 mV and cost the model 10 dB of fine-mode SNDR, so the sequence keeps its length.
+# Stage 2's input is node 1, which moves in every cycle of a conversion, so it takes every
+# input with every count and the largest step that stays inside its window.
 proc galmo::characterise::sequence {stage} {
     variable stages
     set settings [dict get $stages $stage]
