@@ -31,15 +31,16 @@ XOF mid on_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * plate range at every supply.
 XTN vm tgate vin vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sampling pair, top plates on v_f
-* C1 is five units and an odd 102 fF cap, sized on the extracted core so that the channel's
-* conversion gain is right at tt; its v_f wiring adds about 60 fF to C2, 50 fF to C1 and
-* 40 fF to ground.
+* C1 is five units and odd caps of 102 and 32 fF, sized on the extracted core so that the
+* channel's conversion gain is right at tt; on the extraction v_f adds about 43 fF to C2,
+* 39 fF to C1 and 26 fF to ground.
 XC10 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC11 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC12 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC13 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC14 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC1X vf vm sky130_fd_pr__cap_mim_m3_1 w=6.97 l=6.97
+XC1Y vf vm sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 XC20 vf fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC21 vf fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC22 vf fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
@@ -111,8 +112,8 @@ XCR2 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCR3 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCR4 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCR5 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
-* Two odd caps, 82 and 10 fF, keep the CM excess of the extracted core between a quarter
-* and three quarters of a trim step at every corner
+* Two odd caps, 82 and 10 fF, keep the CM excess of the extracted core positive and below
+* half a trim step at every corner
 XCR6 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 XCR7 pur fgp sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 * Wide, because sense kicks pur down and it must be back at vrefp by the end of sense
@@ -128,8 +129,8 @@ XCF1 vssa fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 * there. Off, each gate sits 0.9 V beyond its source, so the leakage stays that of a junction.
 XRN node preset vcm vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRP node preset_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Twelve units and an odd 42 fF cap, top plates on the node, sized on the extracted core
-* for the stage gain: its wiring adds about 240 fF to the node
+* Twelve units and an odd 47 fF cap, top plates on the node, sized on the extracted core
+* for the stage gain: the extraction adds about 200 fF to the node
 XCI0 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI1 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI2 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
@@ -142,7 +143,7 @@ XCI8 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI9 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI10 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI11 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
-XCIX node vssa sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+XCIX node vssa sky130_fd_pr__cap_mim_m3_1 w=4.66 l=4.66
 .ends galmo_int1_half
 
 .subckt galmo_int1 vinp vinn node1p node1n dacp2 dacp1 dacp0 dacn2 dacn1 dacn0 trim pre pre_b
