@@ -62,10 +62,9 @@ XSP x spill vd vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XSE x sense y vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Small gate area, so that MC adds little nonlinear capacitance to the node
 XMC node vcas y vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Between senses MC keeps charging Y in weak inversion. Two units slow that creep so
-* that Y stays about 0.1 V below the lowest node level and MC stays saturated.
-XCY0 vssa y sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
-XCY1 vssa y sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+* Y has no MIM of its own. After sense MC recharges Y from the node in weak inversion, and
+* on 200 fF more that recharge ran past the next read of the node, so 0.4 to 0.7 % of a
+* packet arrived a cycle late.
 
 * DAC units, one array unit each
 XU0 pu0 fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
@@ -129,7 +128,7 @@ XCF1 vssa fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 * there. Off, each gate sits 0.9 V beyond its source, so the leakage stays that of a junction.
 XRN node preset vcm vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRP node preset_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Twelve units and an odd 47 fF cap, top plates on the node, sized on the extracted core
+* Twelve units and an odd 39 fF cap, top plates on the node, sized on the extracted core
 * for the stage gain: the extraction adds about 200 fF to the node
 XCI0 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI1 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
@@ -143,7 +142,7 @@ XCI8 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI9 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI10 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI11 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
-XCIX node vssa sky130_fd_pr__cap_mim_m3_1 w=4.66 l=4.66
+XCIX node vssa sky130_fd_pr__cap_mim_m3_1 w=4.25 l=4.25
 .ends galmo_int1_half
 
 .subckt galmo_int1 vinp vinn node1p node1n dacp2 dacp1 dacp0 dacn2 dacn1 dacn0 trim pre pre_b

@@ -125,3 +125,114 @@ Attempts
 
 The row stays missed. With the P share at 0.057 fC the N share alone is about 0.04 %
 a cycle, so the N transfer has to end on its own tail as well before the row can be met.
+
+What follows the units
+----------------------
+
+The bench ``int1_branches`` (benches/int1_branches.sp, schematic only, because it reads
+device currents by name) holds node 1 at vcm +/- 48 mV, gives both halves none, one, two
+or three units in cycles 2 to 5 and none after, and integrates the channel current of MC,
+MCP and the preset pair and the current of each holding source over every cycle. On the
+circuit as it was, with two MIM units on Y, it gave at ff_hot and 85 C for the steady cycle
+(fC a cycle, + half less - half):
+
+=====  ===========  ===========  ===========  ===========  ==============
+Units  MC           MCP          Other        Total        f_g end step
+                                                           (uV)
+=====  ===========  ===========  ===========  ===========  ==============
+0      0.0506       0.0627       -0.0043      0.1090       13.2
+1      0.0554       0.0625       -0.0050      0.1130       17.4
+2      0.0617       0.0623       0.0004       0.1245       23.3
+3      0.0686       0.0623       -0.0068      0.1241       30.4
+=====  ===========  ===========  ===========  ===========  ==============
+
+(``signoff sim signoff/galmo.toml int1_branches --corner ff_hot --schematic --out
+build/h/br_ff``, then ngspice on a copy of that run's deck with the sign of the pfet
+currents corrected, build/h/scratch/br_base_ff; the preset pair takes nothing.) The last
+column is the step of f_g's end of sense between the halves. Y ends 524 to 538 uV apart
+and f_gp and yp 42 and 691 uV, whatever the units. In the first cycle without units MC
+took a further 0.40, 0.35 and 0.32 % of the units' charge and MCP nothing, so the late
+part of the N transfer also goes through MC (int1-transfer-tails.rst).
+
+Without the MIMs on Y the same bench gives 0.0516, 0.0567, 0.0623 and 0.0675 fC for MC
+and 0.0613 fC for MCP with none to three units, and MC's late part falls to 0.07, 0.08
+and 0.05 % of the units' charge (``--out build/h/br_final``). The late charge has gone,
+and the steady shares have not moved.
+
+The difference between the halves is the node-dependent charge that loss1 sees as decay.
+Only MC's share grows with the units, by about 0.006 fC a unit, while the refill's share
+(MCP) and the rest stay as they are. The end levels show where it comes from. With the
+nodes 96 mV apart, Y ends the sense about 0.53 mV higher on the + half, because MC's drain
+moves its source by about 0.0055 of the node. MT ends the sense with only 0.14 V across it
+(4.5 Ut at 85 C), so its drain still moves f_g, by 13 uV with the background alone and by
+30 uV with three more units, because a larger packet leaves more current in MT at the end
+of the sense. The charge is C_fg times the f_g step plus the bucket's capacitance (about
+45 fF) times the Y step, about 0.033 and 0.024 fC with one unit. The refill behaves the
+same way with 42 uV on f_gp and 0.69 mV on yp at ff_hot. At ss_cold and 85 C yp also creeps
+towards the node between senses, by 2.4 mV more on the + half (held schematic runs below),
+because MCP's 320 um2 gate puts a large capacitance on yp.
+
+Attempts on the mechanism
+-------------------------
+
+Held schematic runs at 85 C with a scratch script (build/h/scratch/exp.py, one unit a
+half, nodes 96 mV apart), charge that the + half loses beyond the - half a cycle, fC:
+
+============================================  =========  =========  =========
+Change                                        Corner     N share    P share
+============================================  =========  =========  =========
+none                                          ff_hot     0.064      0.063
+none                                          ss_cold    0.063      0.086
+MC W = 40 um, L = 4 um                        ff_hot     0.075
+MC W = 80 um, L = 2 um                        ff_hot     0.052
+MC W = 120 um, L = 4 um                       ff_hot     0.061
+vcas up 70 mV (XM4 W = 1.9 um)                ff_hot     0.041
+vcasp down 64 mV (XM11 W = 5 um)              ff_hot                0.043
+vcas up 70 mV, vcasp down 64 mV              ss_cold    0.057      0.089
+the same, MC W = 40 um, L = 4 um              ff_hot     0.033      0.043
+vcas up 70 mV, vcasp up 51 mV, MC 40/4        ss_cold    0.046      0.114
+no MIM on Y                                   ff_hot     0.064      0.063
+no MIM on Y                                   ss_cold    0.066      0.086
+no MIM on Y, vcas up 35 mV (XM4 W = 3.8 um)   ff_hot     0.047
+no MIM on Y, vcas up 35 mV                    ss_cold    0.058
+no MIM on Y, MCP W = 160 um, L = 1 um         ss_cold               0.162
+no MIM on Y, MCP W = 80 um, L = 1 um          ss_cold               0.166
+============================================  =========  =========  =========
+
+(run folders build/h/scratch/x_NAME_CORNER.) Raising Y (a higher vcas or a wider MC) takes
+the f_g term away, but it also raises Y's level between senses, to 0.76 V at ss_cold and
+85 C with vcas 35 mV up, which is the lowest node level, so MC would leave saturation
+there. A longer MC halves its drain feedback but its gate area on Y slows the end of the
+sense (with vcas 70 mV up, the gain fell 1.3 to 2 % and the N transfer deferred 2.3 to
+2.8 % on the extracted core, build/h/i1_a). Lowering vcasp helps the refill at ff_hot and
+hurts it at ss_cold, where yp then creeps into the node. A shorter MCP triples its drain
+feedback. None of these halves both shares at every corner, so none was kept.
+
+Once the transfer devices end the sense saturated, what remains on each side is the
+bucket's capacitance times the cascode's drain feedback times the node step, about
+0.025 fC at 96 mV. Meeting the row takes a cascode with less feedback and no more gate
+area on its source (a second cascode in series, with a bias line of its own), together
+with a larger gap between the bucket and f_g levels, so that MT and MTP end the sense
+saturated without Y and yp climbing into the node between senses (a wider MT or MTP
+at the same end current needs less of it).
+
+Without the MIMs on Y
+---------------------
+
+With Y's two MIM units removed (int1-transfer-tails.rst) and the odd node unit at 34 fF,
+loss1 reads:
+
+=========  ===============  ==============  ==============  ==============
+Corner     Steady decay     Steady decay    Deferred        Deferred
+           before (%)       now (%)         before (%)      now (%)
+=========  ===============  ==============  ==============  ==============
+tt         0.0960           0.0988          0.607           0.141
+ss_cold    0.1068           0.1103          0.733           0.163
+ff_hot     0.0968           0.0991          0.538           0.091
+=========  ===============  ==============  ==============  ==============
+
+(85 C, extracted core; now: ``signoff sim signoff/galmo.toml loss1 --corner
+ff_hot,ss_cold -j 2 --out build/h/loss_c`` and ``--corner tt --out build/h/loss_c_tt``,
+516 s of one thread at tt; before: build/loss/final16 above.) The late part of the step
+fell to a quarter or less, and the steady decay rose by 2 to 3 %, as Y now climbs closer
+to the node between senses. The row stays missed, at twice its limit.
