@@ -128,7 +128,7 @@ XCF1 vssa fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 * there. Off, each gate sits 0.9 V beyond its source, so the leakage stays that of a junction.
 XRN node preset vcm vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRP node preset_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Twelve units and an odd 39 fF cap, top plates on the node, sized on the extracted core
+* Twelve units and an odd 35 fF cap, top plates on the node, sized on the extracted core
 * for the stage gain: the extraction adds about 200 fF to the node
 XCI0 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI1 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
@@ -142,7 +142,7 @@ XCI8 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI9 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI10 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI11 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
-XCIX node vssa sky130_fd_pr__cap_mim_m3_1 w=4.25 l=4.25
+XCIX node vssa sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
 .ends galmo_int1_half
 
 .subckt galmo_int1 vinp vinn node1p node1n dacp2 dacp1 dacp0 dacn2 dacn1 dacn0 trim pre pre_b
