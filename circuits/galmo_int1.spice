@@ -67,10 +67,13 @@ XMC node vcas y vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=
 * packet arrived a cycle late.
 
 * DAC units, one array unit each
+* Unit 1 is drawn 1.7 % smaller, because the thermometer code steps it on both halves for
+* the middle level, and on the extracted core it took 1.7 % more charge than the mean of
+* units 0 and 2, whose plate wiring also reaches the other half's f_g.
 XU0 pu0 fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XU0P pu0 dac0 vrefp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XU0N pu0 dac0 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU1 pu1 fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XU1 pu1 fg sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85
 XU1P pu1 dac1 vrefp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XU1N pu1 dac1 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XU2 pu2 fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
