@@ -34,3 +34,9 @@ the bias trunk beside it by 24 to 29 fF (spill and pre to vg, spill_b and pre_b 
 sense to vcas, sense_b to vcasp). Those kicks come in every cycle and leave no memory
 of the data, but they move the bias lines at the very edges where the spill and the
 sense end.
+
+The redrawn core still couples the trim to vcas by 47.7 fF and spill to vcas by 31.6 fF
+(``signoff run signoff/int1.toml --only lvs,pex`` on the 399-line script). A shielded
+order of the same script takes both below 0.3 fF, but it lets the stage gain spread over
+4.5 % between the corners, so it waits for the P transfer's own fix
+(int1-shield-pside-deferral.rst).
