@@ -10,12 +10,10 @@ rsn sn vinn 2k
 vstep c_step 0 pulse(0 {vdig*nstep} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
 
 * unit enables, ticks 8 to 15
-* With once = 1 the trim fires in cycle 2 alone and the third + unit in cycle 4 alone.
-.param once=0
-vdp2 c_dacp2 0 pulse(0 {vdig*np2} {8*tk+4*tc*once} 0.2n 0.2n {8*tk-0.2n} {tc} {once})
+vdp2 c_dacp2 0 pulse(0 {vdig*np2} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
 vdp1 c_dacp1 0 pulse(0 {vdig*np1} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
 vdp0 c_dacp0 0 pulse(0 {vdig*np0} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
 vdn2 c_dacn2 0 pulse(0 {vdig*nn2} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
 vdn1 c_dacn1 0 pulse(0 {vdig*nn1} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
 vdn0 c_dacn0 0 pulse(0 {vdig*nn0} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})
-vtrim c_trim 0 pulse(0 {vdig*ntrim} {8*tk+2*tc*once} 0.2n 0.2n {8*tk-0.2n} {tc} {once})
+vtrim c_trim 0 pulse(0 {vdig*ntrim} {8*tk} 0.2n 0.2n {8*tk-0.2n} {tc})

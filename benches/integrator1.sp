@@ -9,16 +9,9 @@ bthermal ut 0 v={8.617e-5*(temper+273.15)}
 
 .include benches/int1_harness.inc
 
-* node 1 held 96 mV apart in runs E and F alone
-.param rhold=1e12
-vholdp holdp 0 0.948
-vholdn holdn 0 0.852
-rholdp holdp node1p {rhold}
-rholdn holdn node1n {rhold}
-
 .save v(node1p) v(node1n) v(vinp) v(vinn) v(xdut.vmp) v(xdut.vmn) v(vcasp) v(ut)
 .save v(xdut.xp.fg) v(xdut.xn.fg) v(xdut.xp.fgp) v(xdut.xn.fgp)
-.save v(xdut.xp.xp) v(xdut.xn.xp) v(xdut.xp.yp) v(xdut.xn.yp) i(vholdp) i(vholdn)
+.save v(xdut.xp.xp) v(xdut.xn.xp) v(xdut.xp.yp) v(xdut.xn.yp)
 
 * Cycle 4 is read: spill ends at 443.75 ns, step at 450 ns, sense ends at 493.75 ns.
 * A DAC unit is one drawn unit of 99.69 fF and the refill MIM about seven.
@@ -44,7 +37,6 @@ let plate_err = vector(2)
 let ends = vector(36)
 let vcasp_v = vector(1)
 let ut_v = vector(1)
-let held = vector(12)
 foreach i 1 2 3 4
   alterparam vid = $run_vid[$i]
   alterparam np2 = $run_np2[$i]
@@ -111,37 +103,6 @@ foreach i 1 2 3 4
   end
 end
 
-* runs E and F hold the node, with one unit a half. E fires the trim once in cycle 2 and a
-* third + unit once in cycle 4, and F is its reference for the trim, because the bias lines
-* still drift by about 1 fC a cycle there. Each window runs from 3.25 ns after one sense
-* to 3.25 ns after the next, as loss1 reads the node.
-alterparam vid = 0
-alterparam np1 = 0
-alterparam nn1 = 0
-alterparam once = 1
-alterparam npre = 1
-alterparam rhold = 1
-set held_stop = ( 598n 398n )
-set held_last = ( 5 3 )
-set held_once = ( 1 0 )
-foreach r 1 2
-  alterparam np2 = $held_once[$r]
-  alterparam ntrim = $held_once[$r]
-  reset
-  tran 0.5n $held_stop[$r] 0 0.5n
-  let c = 2
-  while c <= $held_last[$r]
-    let from = (c - 1)*100n + 97n
-    let to = c*100n + 97n
-    meas tran qp integ i(vholdp) from=$&from to=$&to
-    meas tran qn integ i(vholdn) from=$&from to=$&to
-    let k = 8*($r - 1) + 2*(c - 2)
-    let const.held[k] = qp
-    let const.held[k + 1] = qn
-    let c = c + 1
-  end
-end
-
 setplot const
 let g0 = 0.3e-12/cint
 let gain = -(step_diff[0] - step_diff[1])/0.1666667
@@ -183,18 +144,6 @@ let n_end_step_mv = vecmax(n_steps)*1000
 let p_end_step_mv = vecmax(p_steps)*1000
 let p_margin_mv = vecmin(margins)*1000
 
-* Deferred part of a packet in the held runs, in percent of the packet: the trim's on the
-* sum of the halves against F, the third unit's on their difference against cycle 3
-let p_packet = held[0] + held[1] - held[8] - held[9]
-let p_late = held[2] + held[3] - held[10] - held[11]
-let deferred_p_pct = p_late/p_packet*100
-let n_packet = held[4] - held[5] - held[2] + held[3]
-let n_late = held[6] - held[7] - held[2] + held[3]
-let deferred_n_pct = n_late/n_packet*100
-let held_unit_fc = abs(n_packet)*1e15
-let held_trim_fc = abs(p_packet)*1e15/2
-let held_diff_fc = (held[11] - held[10])*1e15
-
 
 echo "gain_error_pct = $&gain_error_pct"
 echo "plate_error_mv = $&plate_error_mv"
@@ -215,11 +164,6 @@ echo "p_spill_end_v = $&p_spill_end_v"
 echo "p_sense_end_v = $&p_sense_end_v"
 echo "p_end_step_mv = $&p_end_step_mv"
 echo "p_end_ua = $&p_end_ua"
-echo "deferred_n_pct = $&deferred_n_pct"
-echo "deferred_p_pct = $&deferred_p_pct"
-echo "held_unit_fc = $&held_unit_fc"
-echo "held_trim_fc = $&held_trim_fc"
-echo "held_diff_fc = $&held_diff_fc"
 
 * run cost: wall time, then ngspice's processor ticks (stat fields 14 and 15)
 rusage totalcputime

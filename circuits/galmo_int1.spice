@@ -31,16 +31,15 @@ XOF mid on_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * plate range at every supply.
 XTN vm tgate vin vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sampling pair, top plates on v_f
-* C1 is five units and odd caps of 102 and 32 fF, sized on the extracted core so that the
-* channel's conversion gain is right at tt; on the extraction v_f adds about 43 fF to C2,
-* 39 fF to C1 and 26 fF to ground.
+* C1 is five units and an odd 102 fF cap, sized on the extracted core so that the channel's
+* conversion gain is right at tt; its v_f wiring adds about 60 fF to C2, 50 fF to C1 and
+* 40 fF to ground.
 XC10 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC11 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC12 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC13 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC14 vf vm sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC1X vf vm sky130_fd_pr__cap_mim_m3_1 w=6.97 l=6.97
-XC1Y vf vm sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 XC20 vf fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC21 vf fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XC22 vf fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
@@ -62,18 +61,16 @@ XSP x spill vd vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XSE x sense y vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Small gate area, so that MC adds little nonlinear capacitance to the node
 XMC node vcas y vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Y has no MIM of its own. After sense MC recharges Y from the node in weak inversion, and
-* on 200 fF more that recharge ran past the next read of the node, so 0.4 to 0.7 % of a
-* packet arrived a cycle late.
+* Between senses MC keeps charging Y in weak inversion. Two units slow that creep so
+* that Y stays about 0.1 V below the lowest node level and MC stays saturated.
+XCY0 vssa y sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
+XCY1 vssa y sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 
 * DAC units, one array unit each
-* Unit 1 is drawn 1.7 % smaller, because the thermometer code steps it on both halves for
-* the middle level, and on the extracted core it took 1.7 % more charge than the mean of
-* units 0 and 2, whose plate wiring also reaches the other half's f_g.
 XU0 pu0 fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XU0P pu0 dac0 vrefp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XU0N pu0 dac0 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU1 pu1 fg sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85
+XU1 pu1 fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XU1P pu1 dac1 vrefp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XU1N pu1 dac1 vrefn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XU2 pu2 fg sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
@@ -114,8 +111,8 @@ XCR2 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCR3 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCR4 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCR5 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
-* Two odd caps, 82 and 10 fF, keep the CM excess of the extracted core positive and below
-* half a trim step at every corner
+* Two odd caps, 82 and 10 fF, keep the CM excess of the extracted core between a quarter
+* and three quarters of a trim step at every corner
 XCR6 pur fgp sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 XCR7 pur fgp sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 * Wide, because sense kicks pur down and it must be back at vrefp by the end of sense
@@ -131,8 +128,8 @@ XCF1 vssa fgp sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 * there. Off, each gate sits 0.9 V beyond its source, so the leakage stays that of a junction.
 XRN node preset vcm vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRP node preset_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Twelve units and an odd 35 fF cap, top plates on the node, sized on the extracted core
-* for the stage gain: the extraction adds about 200 fF to the node
+* Twelve units and an odd 42 fF cap, top plates on the node, sized on the extracted core
+* for the stage gain: its wiring adds about 240 fF to the node
 XCI0 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI1 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI2 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
@@ -145,7 +142,7 @@ XCI8 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI9 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI10 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
 XCI11 node vssa sky130_fd_pr__cap_mim_m3_1 w=6.91 l=6.91
-XCIX node vssa sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
+XCIX node vssa sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 .ends galmo_int1_half
 
 .subckt galmo_int1 vinp vinn node1p node1n dacp2 dacp1 dacp0 dacn2 dacn1 dacn0 trim pre pre_b

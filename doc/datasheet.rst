@@ -167,7 +167,7 @@ Drawn core
 
 .. figure:: galmo_int1.png
 
-   The first integrator as drawn (make core): 249.4 by 549.1 um.
+   The first integrator as drawn (make core): 233.5 by 605 um.
 
 Open items
 ----------

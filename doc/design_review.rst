@@ -312,7 +312,10 @@ bench and the flow, was reviewed by reading the first stage, the bias generator,
 follower and the model, and by runs of ``make typ``, the sndr bench, convert_fine and loss1
 with the node difference recorded at every cycle. A further reading of the revised plan
 found R30 to R35. Items that change the first stage itself (R23, R24, R29, R30, R31, R33,
-R34) are not built yet and stand in ``signoff/pending``.
+R34) are not built yet and stand in ``signoff/pending``. A redrawn core (R29, with Y's MIM
+units off for R24 and even DAC steps for R31) and a resize for R23 were built and run, and
+neither landed (notes/int1-redraw-not-landed.rst, notes/int1-noise-resize.rst); ff_hot's
+floor of R31 is traced to the stage-1 DAC levels (notes/sndr-ff-hot-floor.rst).
 
 .. list-table::
    :header-rows: 1

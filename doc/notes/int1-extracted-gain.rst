@@ -21,13 +21,10 @@ The odd capacitors and what each one sets:
 ==============  ===================  =============================================
 Cap             Size                 Sets
 ==============  ===================  =============================================
-XC1X, XC1Y      6.97 and 3.8 um      the channel's conversion gain at tt
-XCIX            w = l = 4.66 um      the stage gain, beside twelve C_int units
+XC1X            w = l = 6.97 um      the channel's conversion gain at tt
+XCIX            w = l = 4.4 um       the stage gain, beside twelve C_int units
 XCR6, XCR7      6.2 and 2.0 um       the common-mode excess, beside six refill units
 ==============  ===================  =============================================
-
-XC1Y was added and XCIX resized for the redrawn core, whose own figures are in
-int1-redraw-gain.rst; the corner figures above are from the core before it.
 
 The DAC ratio is not 1
 ----------------------

@@ -129,6 +129,10 @@ a cycle, so the N transfer has to end on its own tail as well before the row can
 What follows the units
 ----------------------
 
+These runs were made on the tree of d2343b2, whose redrawn core did not land
+(int1-redraw-not-landed.rst); the benches it names there (integrator1's held runs E and F,
+int1_branches) are not in the landed tree.
+
 The bench ``int1_branches`` (benches/int1_branches.sp, schematic only, because it reads
 device currents by name) holds node 1 at vcm +/- 48 mV, gives both halves none, one, two
 or three units in cycles 2 to 5 and none after, and integrates the channel current of MC,

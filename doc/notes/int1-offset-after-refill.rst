@@ -12,10 +12,11 @@ made here. The refill still ends sense 7 to 15 mV away from its spill level
 (int1-transfer-tails.rst), and that step carries the mismatch of the sense path. Chopping
 the first stage remains the option if the row has to be met.
 
-Without the MIMs on Y (int1-transfer-tails.rst), offset1 over the first 12 fixed-seed
+Without the MIMs on Y (int1-transfer-tails.rst, a change that did not land), offset1 over the first 12 fixed-seed
 samples at tt reads a sigma of 2.07 mV, against 1.82 mV for the circuit before the change
 over the same 12 seeds (``signoff sim signoff/galmo.toml offset1 --corner tt --samples
 12 -j 2``, build/h/off_c and build/h/off_base, extracted; with fewer devices the same
 seeds draw differently, so only the spreads compare). The difference is within what 12
 samples can tell apart (about 20 % of a sigma each), but it may be a small loss, and the
-30-sample figure has not been run on the new circuit.
+30 samples of the clean-clone run of d2343b2 read 1.57 mV on the redrawn core
+(int1-redraw-not-landed.rst).

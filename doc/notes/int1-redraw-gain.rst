@@ -1,7 +1,11 @@
 Stage and conversion gain after the core's redraw
 =================================================
 
-The redrawn core (int1-layout.rst) puts 43 fF less on v_f, 56 fF less on the node, 87 fF
+These runs were made on the tree of d2343b2, whose redrawn core did not land
+(int1-redraw-not-landed.rst); the benches it names there (integrator1's held runs E and F,
+int1_branches) are not in the landed tree.
+
+The redrawn core puts 43 fF less on v_f, 56 fF less on the node, 87 fF
 less on f_g and 103 fF less on f_gp of each half than the old one, on the same schematic.
 The odd capacitors had been sized on the old extraction, and two rows moved out of their
 limits with it.

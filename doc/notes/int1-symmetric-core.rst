@@ -10,7 +10,7 @@ The layout script now draws the + side alone and lays every shape down a second 
 turned by 180 degrees about the centre of the MIM array, which makes the - side
 (int1-layout.rst). The join switch, which joins the two sampling plates, became two
 switches of 1 um, each with its own bootstrap, one drawn with each side. The two halves
-then extract alike net for net: on that layout v_f of either half had 163.1 fF
+then extract alike net for net: on the current layout v_f of either half has 163.1 fF
 of wiring, 61.9 fF of it to its own f_g, and node1p and node1n 243.5 fF each (``signoff
 extract signoff/int1.toml``, build/extracted/galmo_int1.spice).
 

@@ -48,6 +48,10 @@ about 250 fF of wiring on the extraction.
 Deferred part of a packet
 -------------------------
 
+These runs were made on the tree of d2343b2, whose redrawn core did not land
+(int1-redraw-not-landed.rst); the benches it names there (integrator1's held runs E and F,
+int1_branches) are not in the landed tree.
+
 The end levels alone do not say how much of a packet arrives late (design-review.md R33),
 so integrator1 now measures it directly. Two more runs hold node 1 through 1 Ohm at
 vcm +/- 48 mV, with one unit a half in every cycle. Run E fires the trim once in cycle 2

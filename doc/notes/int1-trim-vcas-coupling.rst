@@ -1,6 +1,10 @@
 The trim wire kicks vcas
 ========================
 
+These runs were made on the tree of d2343b2, whose redrawn core did not land
+(int1-redraw-not-landed.rst); the benches it names there (integrator1's held runs E and F,
+int1_branches) are not in the landed tree.
+
 integrator1 reads the late part of a refill packet from the trim unit, which it fires
 once in a held-node run (runs E and F, see int1-transfer-tails.rst). On the extracted
 core that late part came out at -17.6 % of the trim's charge at ff_hot and -10.1 % at

@@ -40,13 +40,17 @@ ss_cold    78.5            77.0
 ff_hot     64.6            76.7
 =========  ==============  ===================
 
-A fixed difference between the units would not do this. The thermometer code uses unit 0
-first on both halves, so the inner step is u1+ + u1- and the outer ones u0+ + u2- and
-u2+ + u0-, and a gradient along the units, like the wiring couplings of
-int1-extracted-gain.rst (6.9, 5.1 and 3.4 fF net a unit), keeps them equal. What changes
-at ff_hot is the transfer: the larger packets of a three-unit half lose a larger share
-(loss1 decays 0.074 % in one-unit cycles and 0.116 % in two-unit cycles there,
-int1-loss-85c.rst), so the outer steps come out short. The fix is the complete transfer,
-with an end of sense that does not depend on the packet, and the check is the
-characterisation's levels at ff_hot (model.params, s1_wp1 to s1_wp3 against s1_wn1 to
-s1_wn3), and fine_s1_quiet_db at 70 dB or more at every corner.
+The thermometer code uses unit 0 first on both halves, so the middle step is twice unit 1
+and the outer steps are unit 0 plus unit 2. The units' own differences cancel only if
+unit 1 is their mean, as a gradient along the units keeps it; on this core their wiring
+(int1-extracted-gain.rst) nearly does so at tt. At ff_hot the steps also depend on the
+transfer, because the larger packets of a three-unit half lose a larger share (loss1
+decays 0.074 % in one-unit cycles and 0.116 % in two-unit cycles there,
+int1-loss-85c.rst), which was not separated from the units by a run.
+
+A redrawn core whose middle step came out 1.9 % large read 60.4 and 59.2 dB in fine mode
+at tt and ff_hot (sndr bench, build/n13/sndr_pre, extracted). With unit 1 drawn 1.7 %
+smaller the same core read 79.1, 76.7 and 69.7 dB with stage-1 noise off
+(int1-redraw-not-landed.rst), but it did not land. The check is the characterisation's
+levels (model.params, s1_wp1 to s1_wp3 against s1_wn1 to s1_wn3) and fine_s1_quiet_db
+at 70 dB or more at every corner.

@@ -144,11 +144,10 @@ and one half of the plate join) and lays every shape down a second time turned b
 degrees about the centre of the MIM array, which makes the - side, so the two halves carry
 the same wiring net for net and the channel reads 0.18 mV at 0 V (transfer at tt)
 (doc/notes/int1-symmetric-core.rst). The MIM units of both halves (6.91 um square, about
-100 fF) share one array of 8 by 12 slots in a ring of dummies, planned so that each half's
-C1, C2 and C_int have their centroid within 0.21 slot of the array's centre. The + devices
-sit in rows above the array, on a grid of straight tracks and trunks; the trunks of f_g,
-f_gp, v_f and the node run down a gap in the middle of the array and the others stand on
-its left. It is DRC clean and matches the schematic in 136,950 um2 (249.4 by 549.1 um), and
+100 fF) share one array of 10 by 10 slots in a ring of dummies, planned so that each half's
+C1, C2 and C_int have their centroid within 0.2 slot of the array's centre. The + devices
+sit in rows above the array with their trunks on its left, on a grid of straight tracks and
+trunks. It is DRC clean and matches the schematic in 141,296 um2 (233.5 by 605 um), and
 every bench of both configurations simulates its extraction (doc/notes/int1-layout.rst).
 
 ## Use
