@@ -40,7 +40,10 @@ The conversion rows moved because the smaller unit 1 takes about 0.6 % off the D
 full scale, and C1 was not set again for it: the channel's gain rose, so the fast
 conversion of +0.40 V read high and the fine one of -0.30 V low. About 7 fF less on C1
 (XC1Y) would bring both back, by the 0.51 % FS of conversion error for each % of DAC
-ratio of int1-extracted-gain.rst, but that was not run. The model's agreement at ff_hot
+ratio of int1-extracted-gain.rst. With XC1Y at 3.32 um (about 25 fF) in place of 3.8 um,
+one fast conversion of +0.40 V at tt read +0.037 % FS at 141.2 uW (``signoff sim
+signoff/galmo.toml convert_typ --corner tt --at vin=0.40 --at mode=0``, extracted); the
+fine conversions at the three corners and the rest of the sign-off were not run on it. The model's agreement at ff_hot
 moved from 0.068 to 0.110 % FS, and why was not traced. The stage gain spread over 3.8 %
 of the row's 4 %.
 
