@@ -53,7 +53,7 @@ These runs were made on the tree of d2343b2, whose redrawn core did not land
 int1_branches) are not in the landed tree.
 
 The end levels alone do not say how much of a packet arrives late (design-review.md R33),
-so integrator1 now measures it directly. Two more runs hold node 1 through 1 Ohm at
+so integrator1 of that tree measured it directly. Two more runs hold node 1 through 1 Ohm at
 vcm +/- 48 mV, with one unit a half in every cycle. Run E fires the trim once in cycle 2
 and a third + unit once in cycle 4, and run F fires neither. The charge each holding
 source takes is integrated from 3.25 ns after one sense to 3.25 ns after the next, the
@@ -92,9 +92,9 @@ unit, and MC then recharges Y from the node in weak inversion. With the two MIM 
 (200 fF) most of that recharge came after the node was read: in a held schematic run at
 ss_cold, 3.25 ns after the sense Y was still 559 uV below its level in a cycle without
 the extra unit, and 283 uV without the MIMs (build/h/scratch/x_base_ss_cold_c and
-x_noCY_ss_cold_c, exp.py). The MIMs are now gone, and the odd node unit XCIX went from
+x_noCY_ss_cold_c, exp.py). On that tree the MIMs were taken off, and the odd node unit XCIX went from
 42 to 34 fF, because the gain fell by about 1 % without them, which took ff_hot below the
-row's -2 % (-2.20 %, build/h/i1_c). On the extracted core integrator1 now reads:
+row's -2 % (-2.20 %, build/h/i1_c). On the extracted core integrator1 then read:
 
 =========  ==========  ==========  ==========  ==========  ==========  ==========
 Corner     Deferred N  Deferred N  Deferred P  Gain error  P margin    N, P end
