@@ -25,6 +25,9 @@ valid for one clock after cycle P + 1. The input estimate is::
 so +0.40 V reads about 4,019,981 in fast mode. A second start during a conversion is
 ignored.
 
+A conversion started before the bias lines have settled after power-up reads wrong, and
+the settling time after power-up is not characterised.
+
 Pins
 ----
 
