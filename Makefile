@@ -77,9 +77,12 @@ core: $(INT1_GDS)
 	signoff run signoff/int1.toml --only drc,lvs,pex -j 1
 
 # Magic exits 0 after a script error, so the rule checks for the GDS itself.
-$(INT1_GDS): layout/galmo_int1.tcl circuits/galmo_int1.spice
+# integrator1 values the drawn C1, C2 and C_int from the include written beside the GDS
+$(INT1_GDS): layout/galmo_int1.tcl circuits/galmo_int1.spice scripts/drawn_caps.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
+	tclsh scripts/drawn_caps.tcl circuits/galmo_int1.spice > $(dir $@)galmo_int1_drawn.tmp
+	mv $(dir $@)galmo_int1_drawn.tmp $(dir $@)galmo_int1_drawn.inc
 	$(MAGIC) layout/galmo_int1.tcl < /dev/null > $(dir $@)magic.log 2>&1
 	@test -f $@ || (grep -i -B2 error $(dir $@)magic.log; exit 1)
 

@@ -9,9 +9,17 @@ bthermal ut 0 v={8.617e-5*(temper+273.15)}
 
 .include benches/int1_harness.inc
 
+* drawn C1, C2 and C_int of a half, each charged at 1 V/us so that its current is its value
+.include build/core/galmo_int1_drawn.inc
+xdrawn drawn_c1 drawn_c2 drawn_cint galmo_int1_drawn
+vdrawn_c1 drawn_c1 0 pwl(0 0 1u 1)
+vdrawn_c2 drawn_c2 0 pwl(0 0 1u 1)
+vdrawn_cint drawn_cint 0 pwl(0 0 1u 1)
+
 .save v(node1p) v(node1n) v(vinp) v(vinn) v(xdut.vmp) v(xdut.vmn) v(vcasp) v(ut)
 .save v(xdut.xp.fg) v(xdut.xn.fg) v(xdut.xp.fgp) v(xdut.xn.fgp)
 .save v(xdut.xp.xp) v(xdut.xn.xp) v(xdut.xp.yp) v(xdut.xn.yp)
+.save i(vdrawn_c1) i(vdrawn_c2) i(vdrawn_cint)
 
 * Cycle 4 is read: spill ends at 443.75 ns, step at 450 ns, sense ends at 493.75 ns.
 * A DAC unit is one drawn unit of 99.69 fF and the refill MIM about seven.
@@ -19,6 +27,7 @@ bthermal ut 0 v={8.617e-5*(temper+273.15)}
 set num_threads=1
 let unit_f = 99.69e-15
 let refill_f = 7*unit_f
+* node capacitance for the common-mode charges: C_int with its wiring, junctions and loads
 let cint = 1.5e-12
 let vcm = 0.9
 
@@ -37,6 +46,7 @@ let plate_err = vector(2)
 let ends = vector(36)
 let vcasp_v = vector(1)
 let ut_v = vector(1)
+let drawn = vector(3)
 foreach i 1 2 3 4
   alterparam vid = $run_vid[$i]
   alterparam np2 = $run_np2[$i]
@@ -52,6 +62,14 @@ foreach i 1 2 3 4
   let const.step_diff[k] = (p5 - n5 - p3 + n3)/2
   let const.step_cm[k] = (p5 + n5 - p3 - n3)/4
   let const.fg_collect[k] = fgc
+  if $i eq 1
+    meas tran ic1 find i(vdrawn_c1) at=300n
+    meas tran ic2 find i(vdrawn_c2) at=300n
+    meas tran icint find i(vdrawn_cint) at=300n
+    let const.drawn[0] = -ic1*1u
+    let const.drawn[1] = -ic2*1u
+    let const.drawn[2] = -icint*1u
+  end
   if $i le 2
     let cm = (v(node1p) + v(node1n))/2
     let const.cm_lo[k] = vecmin(cm)
@@ -104,9 +122,12 @@ foreach i 1 2 3 4
 end
 
 setplot const
-let g0 = 0.3e-12/cint
+let drawn_ratio = drawn[0]*drawn[1]/(drawn[0] + drawn[1])/drawn[2]
 let gain = -(step_diff[0] - step_diff[1])/0.1666667
-let gain_error_pct = (gain/g0 - 1)*100
+let gain_error_pct = (gain/drawn_ratio - 1)*100
+let c1_drawn_ff = drawn[0]*1e15
+let c2_drawn_ff = drawn[1]*1e15
+let cint_drawn_ff = drawn[2]*1e15
 let dac_ratio = (step_diff[2] - step_diff[1])/(step_diff[0] - step_diff[1])
 * excess at the mean of 1.5 units a half, from the 2-unit runs and the extra unit of C
 let cm_excess_fc = ((step_cm[0] + step_cm[1])/2 - (step_cm[2] - step_cm[1]))*cint*1e15
@@ -146,6 +167,11 @@ let p_margin_mv = vecmin(margins)*1000
 
 
 echo "gain_error_pct = $&gain_error_pct"
+echo "gain = $&gain"
+echo "drawn_ratio = $&drawn_ratio"
+echo "c1_drawn_ff = $&c1_drawn_ff"
+echo "c2_drawn_ff = $&c2_drawn_ff"
+echo "cint_drawn_ff = $&cint_drawn_ff"
 echo "plate_error_mv = $&plate_error_mv"
 echo "dac_ratio = $&dac_ratio"
 echo "cm_excess_fc = $&cm_excess_fc"
