@@ -6,11 +6,11 @@ and high supply. ``make crossed`` runs each block's shortest bench once at the c
 that the supply and temperature ranges allow, from sweeps/crossed.toml, which includes the
 sign-off configuration and adds ten corners. CI does not run it. The configuration holds
 galmo_int1's layout key, so integrator1 simulates the extracted first stage; the other
-benches do not include it. The figures below are from two runs of this revision:
-``make crossed`` (build/crossed) for integrator2, follower, latch, quant and
-controller_smoke, and integrator1 again after the bootstrap change that run called for
-(``signoff sim sweeps/crossed.toml integrator1 --corner`` the ten corners,
-build/crossed_int1).
+benches do not include it. The figures below are from two runs: ``make crossed``
+(build/crossed) for integrator2, follower, latch, quant and controller_smoke, and
+integrator1 again on the landed core, with its gain taken against the drawn capacitor
+ratio (``signoff sim sweeps/crossed.toml integrator1 --corner`` the ten
+corners, build/crossed_int1).
 
 ======================  =======  ======  ======  =========  =================================
 Corner                  Process  Supply  Temp.   Res, cap   Why
@@ -34,12 +34,12 @@ that say what the block must still do. The table gives the worst of the ten cros
 =================  ==================================  ===============  ==========  ==============  ========
 Bench              Figure                              Limit            Worst       Where           Status
 =================  ==================================  ===============  ==========  ==============  ========
-integrator1        gain_error_pct (row int1_gain_      -2 to 2 %        +2.76 %     ss_cold_1v98    missed
+integrator1        gain_error_pct (row int1_gain_      -2 to 2 %        -19.16 %    ff_hot_1v62     missed
                    error), extracted
 integrator1        plate_error_mv, extracted           at most 0.1 mV   0.022 mV    ss_rc_low       met
-integrator1        p_margin_mv, extracted              at least 0       51.4 mV     ff_hot_1v62     met
-integrator1        cm_excess_fc, extracted, against    5 to 45 fC       41.4 fC     sf_cold         met
-                   a 57 fC trim
+integrator1        p_margin_mv, extracted              at least 0       51.7 mV     ff_hot_1v62     met
+integrator1        cm_excess_fc, extracted, against    5 to 45 fC       40.1 fC     sf_cold         met
+                   a 51 to 55 fC trim
 integrator2        trim_duty                           0.1 to 0.9       0.72        tt_cold         met
 integrator2        node2_cm_min                        at least 0.78 V  0.938 V     fs_hot          met
 integrator2        node2_cm_max                        at most 1.15 V   1.003 V     fs_cold         met
@@ -52,19 +52,20 @@ controller_smoke   skew_max_ns                         at most 0.2 ns   0.022 ns
 The gain of both stages at each crossing:
 
 ==============  =====================  ==================  ===================
-Corner          integrator1 gain,      integrator2 gain    integrator2 duty
-                extracted
+Corner          integrator1 gain       integrator2 gain    integrator2 duty
+                against its drawn
+                ratio, extracted
 ==============  =====================  ==================  ===================
-ss_cold_1v98    +2.76 %                +3.35 %             0.59
-ff_hot_1v62     -2.57 %                -3.82 %             0.65
-ss_rc_low       -1.70 %                -3.59 %             0.68
-ff_rc_high      +2.55 %                +2.04 %             0.65
-sf_cold         +0.66 %                +1.07 %             0.61
-fs_cold         +0.64 %                -0.62 %             0.72
-sf_hot          -0.19 %                -0.10 %             0.59
-fs_hot          +0.31 %                -0.32 %             0.53
-tt_cold         +1.76 %                +1.41 %             0.72
-tt_hot          -0.30 %                -1.08 %             0.60
+ss_cold_1v98    -14.52 %               +3.35 %             0.59
+ff_hot_1v62     -19.16 %               -3.82 %             0.65
+ss_rc_low       -18.50 %               -3.59 %             0.68
+ff_rc_high      -14.81 %               +2.04 %             0.65
+sf_cold         -16.36 %               +1.07 %             0.61
+fs_cold         -16.69 %               -0.62 %             0.72
+sf_hot          -17.07 %               -0.10 %             0.59
+fs_hot          -16.71 %               -0.32 %             0.53
+tt_cold         -15.56 %               +1.41 %             0.72
+tt_hot          -17.21 %               -1.08 %             0.60
 ==============  =====================  ==================  ===================
 
 The quantizer's threshold error is taken from the ladder's own
@@ -86,12 +87,12 @@ stronger than its pull-up; it was made so, and every crossing then tracks
 
 Two misses remain, listed in signoff/pending:
 
-- First-stage gain at three crossings on the extraction: +2.76 % at ss_cold_1v98, -2.57 %
-  at ff_hot_1v62 and +2.55 % at ff_rc_high, against 2 %. The extracted wiring does not
-  follow the MIM corner, which widens the spread of the stage over corners
-  (notes/int1-extracted-gain.rst); on the schematic of the previous revision the worst
-  crossing read -2.04 %. Stage 2 spans -3.82 to +3.35 % at the same crossings, where its
-  DAC ratio moves from 0.96 to 1.04 (int2-dac-ratio-corners.rst); its gain has no row.
+- First-stage gain against its drawn capacitor ratio, -14.52 to -19.16 % over the ten
+  crossings on the extraction against 2 %, as at the sign-off corners: about a sixth of
+  the node's capacitance is its own devices, loads and wiring
+  (notes/int1-gain-drawn-ratio.rst).
+  Stage 2 spans -3.82 to +3.35 % at the same crossings, where its DAC ratio moves from
+  0.96 to 1.04 (int2-dac-ratio-corners.rst); its gain has no row.
 - Follower settling at ff_rc_high, 0.108 % against 0.1 %. Tails of 5 uA settle to 0.047 %
   there, but they put analog power at tt over its row, so the follower stays at 4.5 uA
   (follower-crossed-settling.rst). The error is the same in every cycle, so it enters the

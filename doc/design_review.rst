@@ -303,6 +303,13 @@ with the run that covers each. The notes under doc/notes/ give the runs that fou
      - serious
      - None yet: a larger Cs against C_fg changes the drawn core (signoff/pending).
      - ``sndr`` (row sndr_fine).
+   * - D8
+     - Stage gain held against 1.5 pF, not the drawn ratio
+     - Against C1C2/(C1+C2)/C_int the core read -16.2 to -18.3 %.
+     - serious
+     - integrator1 values the drawn MIMs; out of reach after four attempts
+       (notes/int1-gain-drawn-ratio.rst).
+     - ``integrator1`` (row int1_gain_error, signoff/pending).
 
 Corners-and-model review
 ------------------------

@@ -6,7 +6,9 @@ signoff/int1.toml galmo_int1``), because every bench of signoff/galmo.toml simul
 netlist. C1 and C2 have their top plates on v_f, C_int has its top plates on the node,
 and odd capacitors take up what the wiring adds. The figures below are integrator1 on the
 extracted core of this revision, from the clean-clone ``.ci/run`` (``signoff run
-signoff/int1.toml``):
+signoff/int1.toml``). Its gain error was then taken against 0.2, the ratio of 0.3 pF to
+the node's designed total of 1.5 pF, and not against the drawn capacitor ratio
+(int1-gain-drawn-ratio.rst):
 
 =======  ==========  =========  ===========  =========  =======  ================
 Corner   Gain error  DAC ratio  Plate error  CM excess  Trim     node1 CM

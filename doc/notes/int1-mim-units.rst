@@ -34,8 +34,10 @@ XC1X raises the sampling capacitance by that much, and the ratio is then 1.0002
 (build/int1/i1_tt_e).
 
 The node's junctions, the cascode drains and the loads of galmo_follower and the
-common-mode latch make up the rest of the 1.5 pF that the stage gain is measured
-against. One unit more or less on C_int moves the gain by 6.7 %, and the P cascode of
-W = 160 um alone moved it by about 2 %, so XCIX sets the gain. With it the gain error
-is +0.74 % at tt, +0.02 % at ss_cold and -0.76 % at ff_hot (build/int1/i1_tt_e,
-build/int1/i1_ss_cold_e, build/int1/i1_ff_hot_e).
+common-mode latch make up the rest of the node's designed total of 1.5 pF, which sets
+the stage gain of 0.2. One unit more or less on C_int moves the gain by 6.7 %, and the P
+cascode of W = 160 um alone moved it by about 2 %, so XCIX sets the gain. With it the
+gain is 0.74 % above 0.2 at tt, 0.02 % at ss_cold and 0.76 % below at ff_hot
+(build/int1/i1_tt_e, build/int1/i1_ss_cold_e, build/int1/i1_ff_hot_e). That 0.2 is not
+the drawn ratio C1 C2 / (C1 + C2) / C_int that the specification's row names, and
+against which integrator1 measures the gain now (int1-gain-drawn-ratio.rst).

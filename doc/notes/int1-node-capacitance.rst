@@ -12,4 +12,5 @@ appeared on the node.
 We went back to W = 20 um with L = 2 um, put a 200 fF MIM on Y to slow the creep, and
 lowered the bucket level so that Y stays below the node. The drawn C_int1 MIM was then
 trimmed to 1.41 pF so that the total node capacitance, with the 20 fF follower estimate,
-is 1.5 pF. The gain error at tt became +0.35 %.
+is 1.5 pF. The gain at tt became 0.35 % above 0.3 pF / 1.5 pF, the node's designed
+ratio rather than the drawn one (int1-gain-drawn-ratio.rst).
