@@ -85,7 +85,7 @@ corners judged              tt (1.8 V, 27 C); ss_cold (ss, 1.62 V, -20 C, res an
 Results
 -------
 
-Every figure in the table comes from the clean-clone ``.ci/run`` of 5affb7f
+Every figure in the table comes from the clean-clone ``.ci/run`` of 8ff6b3d
 (``signoff run signoff/galmo.toml``), with the first stage simulated from its C-only
 extraction and the other blocks from their hand-written SPICE. signoff's own tables call
 that mix "schematic". The rows of the transfer, conversions, gain, offset, loss and power are
@@ -96,8 +96,11 @@ missed figure; each stands in signoff/pending with its reason.
 
 .. include:: results.rst
 
-The first stage signs off on its own in signoff/int1.toml (DRC, LVS, extraction, its gain row
-at the three corners and a planted layout fault).
+The first stage is also judged on its own in signoff/int1.toml. Its DRC, LVS and extraction
+pass, and both of its planted faults are caught, floating dummies by LVS and a C1 unit wired
+to f_g by the fast conversion of ``make typ``. Its gain row is missed at the three corners,
+because about a sixth of the node's capacitance is not drawn capacitors, and four recorded
+attempts show it out of reach in this design (notes/int1-gain-drawn-ratio.rst).
 
 Transfer
 --------
@@ -176,5 +179,6 @@ Open items
 ----------
 
 Rows and parts not met stand in signoff/pending with their reasons: fine-mode SNDR, the
-first stage's loss at 85 C and offset, the share of a packet that arrives a cycle late, and
-the CI time, with the design options named in their notes.
+first stage's gain against its drawn capacitor ratio, its loss at 85 C and offset, the share
+of a packet that arrives a cycle late, and the CI time, with the design options named in
+their notes.

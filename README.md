@@ -38,8 +38,8 @@ the measured Cs/C_fg and Cs/C_fgp. The datasheet is doc/datasheet.rst.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of 5affb7f (`signoff run
-signoff/int1.toml`, SIGNOFF PASS, and `signoff run signoff/galmo.toml`, SIGNOFF OPEN), with the
+Every figure below comes from the clean-clone `.ci/run` of 8ff6b3d (`signoff run
+signoff/int1.toml` and `signoff run signoff/galmo.toml`, both SIGNOFF OPEN), with the
 controller running in d_cosim and the switches driven by galmo_drivers. The first stage is the
 drawn core, simulated from its C-only extraction in every bench; the other blocks are
 hand-written SPICE with junction areas. signoff's tables call a row on this mix "schematic",
@@ -54,7 +54,7 @@ datasheet, doc/datasheet.rst, gives every row with its plots.
 | Fast-mode INL, 7 points (fast_inl) | at most 0.1 % FS | 0.015 % FS | 0.030 % FS | 0.039 % FS | transfer |
 | Model against transistors, 7 points (model_agreement) | at most 0.1 % FS | 0.043 % FS | 0.049 % FS | 0.068 % FS | transfer |
 | One fine conversion of -0.30 V (conversion_fine) | within +/-0.5 % FS | +0.125 % FS | -0.054 % FS | -0.242 % FS | convert_fine |
-| First-stage gain error (int1_gain_error), extracted | within +/-2 % | +1.44 % | +1.75 % | -1.12 % | integrator1 (both configurations) |
+| First-stage gain against its drawn capacitor ratio (int1_gain_error), extracted | within +/-2 % | -16.16 % | -15.86 % | -18.31 % | integrator1 (both configurations) |
 | First-stage offset sigma, 30 samples (int1_offset_sigma) | at most 1.5 mV | 1.62 mV | | | offset1 |
 | Node loss per cycle at 85 C, steady (int1_loss_85c) | at most 0.05 % | 0.096 % | 0.107 % | 0.097 % | loss1 |
 | Fine-mode SNDR, model (sndr_fine) | at least 66 dB | 65.9 dB | 67.6 dB | 62.0 dB | sndr |
@@ -67,10 +67,14 @@ datasheet, doc/datasheet.rst, gives every row with its plots.
 The channel meets its conversion, linearity, power, fast-mode SNDR and model-agreement rows at
 all three corners, the controller passes its bench and reset test, and the controller goes
 through the stock OpenROAD flow with no violation and positive slack at both corners. The
-first stage misses its loss and offset rows after three recorded attempts each, and fine-mode
-SNDR misses at tt and ff_hot on the first stage's noise estimate. All four planted faults (a
-C1 unit on f_g and floating dummies in the layout, both in signoff/int1.toml; a DAC unit drawn
-at half its area and a decimator weight off by one cycle, in signoff/galmo.toml) are caught.
+first stage misses its loss and offset rows after three recorded attempts each, and its gain
+against the drawn capacitor ratio by 16 to 18 %, because about a sixth of the node's
+capacitance is wiring, junctions and loads. Four recorded attempts and the analysis of
+doc/notes/int1-gain-drawn-ratio.rst show that row out of reach in this design. Fine-mode SNDR
+misses at tt and ff_hot on the first stage's noise estimate. All four planted faults
+(floating dummies in the layout, and a C1 unit on f_g that the fast conversion of `make typ`
+catches, both in signoff/int1.toml; a DAC unit drawn at half its area and a decimator weight
+off by one cycle, in signoff/galmo.toml) are caught.
 Every open item, with its reason, is in `signoff/pending`.
 
 loss1 now reads the steady decay, fitted over the cycles after the step's own packet has
